@@ -1,0 +1,35 @@
+# lestra-cells: `make` builds every view and signs off, `make test` runs the
+# project's tests and the sign-off runs.
+
+PDK ?= sky130A
+export PDK
+
+PARAMS := $(sort $(wildcard params/*.tcl))
+PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl
+
+.PHONY: all prims signoff test clean
+
+all: prims signoff
+
+# One rule per primitive variant, generated from the parameter files
+ifneq ($(MAKECMDGOALS),clean)
+include build/prims/cells.mk
+endif
+
+build/prims/cells.mk: $(PARAMS) prims/params.tcl
+	@mkdir -p $(@D)
+	tclsh prims/params.tcl cells $(PARAMS) > $@.list
+	awk '{ printf "PRIM_CELLS += %s\nbuild/prims/%s.gds: %s prims/%s.tcl $$(PRIM_TOOLS)\n\ttclsh prims/build.tcl %s %s build/prims\n", $$1, $$1, $$2, $$4, $$2, $$3 }' $@.list > $@
+	rm -f $@.list
+
+prims: $(addprefix build/prims/,$(addsuffix .gds,$(PRIM_CELLS)))
+
+signoff: prims
+	signoff run signoff/prims.toml
+
+test: prims
+	tclsh tests/run.tcl
+	signoff run signoff/prims.toml
+
+clean:
+	rm -rf build

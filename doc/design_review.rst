@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The project architecture went through one design review before any design work
+started, and the table below lists the findings DR1 to DR13 of the design review of
+the plan with the fix now in the architecture and the test or run that covers each
+one. Later work that changes the architecture gets the same review and adds its
+findings here as new rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 9 34 29 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - CI cannot finish within 60 minutes on two cores. The driver's signoff run
+       starts about 108 ngspice processes and its faults about 130 more, each with
+       4.5 s of model loading, and a datasheet run in CI would add about 200.
+     - CI builds, runs both signoff runs whole and the tests, and nothing else. The
+       datasheet, ``mc300``, the crossings and the model comparison run outside CI,
+       and the noise and supply-step stretch rows run at tt only. Every stage prints
+       its time.
+     - The stage-time table in the CI time budget (``doc/ci_budget.md``), measured by
+       running ``.ci/run`` under ``taskset -c 0,1`` on two cores.
+   * - DR2
+     - high
+     - The Monte Carlo loses process variation. signoff appends the kit's
+       ``.param MC_PR_SWITCH=0`` after the deck, ngspice draws every ``agauss``
+       parameter anew per device, and the kit's process sigmas for Vth and tox are
+       zero. Forty samples of mismatch alone would pass ``gain_mc``.
+     - ``benches/process_draw.spice`` is generated from the kit's files and redefines
+       every process parameter under our own names as one draw per run.
+     - open: a deck with two identical devices, which must show an equal process
+       part, a different mismatch part and a larger spread with the file than
+       without it (Monte Carlo)
+   * - DR3
+     - high
+     - ``enable_settle`` cannot fail for a weak or dead switch. Because settling is
+       measured against the final value of the same run, a switch that never turns
+       on (the failure seen in the thesis) settles in zero time.
+     - The enable bench prints no figure unless the final gain meets the gain row.
+       The sizing study predicts ``weak_switch``, and a predicted miss is listed.
+     - open: an enable bench case with the switch gate tied low, which must print no
+       figure (Specification)
+   * - DR4
+     - high
+     - ``halved_nfet`` may pass ``spec:gain``. With the mirror bias the stage
+       current is set by Rref, and halving the nfet costs only about 1.4 dB, which
+       lies inside a 2 dB margin.
+     - The sizing study computes the gain with a halved nfet at every point. If no
+       row catches it, its gain entry is listed as a miss and the LVS entry still
+       gates. The design is not weakened to catch it.
+     - open: the fault table of the sizing study (Sizing study)
+   * - DR5
+     - high
+     - Nothing holds the finger count against the generated netlist. A netlister
+       that writes nf=1 for an 8-finger device at the right total W passes
+       signoff's LVS, which merges fingers, and also passes a check against the
+       parameter file, which is the same source as the layout.
+     - The finger check compares the finger count in Magic's extraction with the
+       generated SPICE, and for the driver also with the xschem netlist.
+     - open: a finger check case with nf halved at equal W, which must fail
+       (Primitives)
+   * - DR6
+     - medium
+     - The CACE datasheet holds its own copy of the limits and conditions. A
+       datasheet written from an older plan could keep five corners and still fail
+       nothing.
+     - A test compares every datasheet row with the locked limits.
+     - open: test cases just past each kind of difference, and a garbled datasheet
+       (Benches, CACE and the runner)
+   * - DR7
+     - medium
+     - The sizing study and the runner model five corners while the lock holds
+       seven, and the kit's ``.lib`` sections cannot pair ss transistors with high
+       passives.
+     - The study and the runner build every corner from the kit's continuous
+       parameter files, as signoff does, and take the corner list from the lock.
+     - open: one corner simulated both ways and compared with the signoff figure
+       (Sizing study)
+   * - DR8
+     - medium
+     - No step runs the shortest benches at the crossings of the ranges, for
+       example sf and fs against each passive corner, or high R with low C.
+     - ``make crossings`` runs outside CI before the corners count as closed. A miss
+       becomes a row or a listed item.
+     - open: the crossings report in ``doc/`` (Extraction and the datasheet)
+   * - DR9
+     - high
+     - The first issue could not pass DRC. Device primitives without taps break
+       Magic's latch-up rules, and a pfet body pin has no metal.
+     - Every device primitive draws its own tap strip (p-tap beside nfets, n-tap
+       beside pfets) and puts its body pin on metal.
+     - Covered for ``pd_switch``, which draws its tap strip and has its body pin on
+       metal 1. ``signoff run signoff/prims.toml``, run by ``make test`` in CI,
+       passes DRC (Magic's full rules and the kit's KLayout deck) on all six
+       ``pd_switch`` variants.
+
+       open for ``inv_cc``, ``mirror``, ``res_fb``, ``cap_mim`` and the rings:
+       signoff DRC on each of their variants as they are added (Primitives)
+   * - DR10
+     - medium
+     - With one deck per point the sizing study needs about 1,575 decks at 4.5 s of
+       model loading each and cannot fit in three hours.
+     - One ngspice process runs each PVT point with all candidates side by side.
+       Transients and Monte Carlo run on the finalists only.
+     - open: the run time in the sizing study's report (Sizing study)
+   * - DR11
+     - medium
+     - Transients keep every vector. A 1 us enable run on an extracted netlist takes
+       about 2 GB, and eight of them in parallel exceed 24 GiB.
+     - Every transient bench saves only the vectors it measures and writes no
+       rawfile. The runner does not run beside signoff.
+     - open: the peak memory of the enable bench in its report (Benches, CACE and
+       the runner)
+   * - DR12
+     - medium
+     - A high-ohmic bias resistor on the pfet gate breaks the 100 ns start-up. With
+       100 k and about 1 pF the time constant is about 110 ns.
+     - The bias resistor stays near 10 k or below. The pick checks
+       ``enable_settle`` at ss and ``ss_rc_high``, 1.62 V and -40 C.
+     - open: the enable figure of the sizing pick (Sizing study)
+   * - DR13
+     - medium
+     - No run varies Rref. The locked corners had typical passives and the kit's
+       Monte Carlo gives res_high_po no spread, while the high-resistance corner
+       lowers the bias current by about 14 %.
+     - Rref now varies in the locked corners ``ss_rc_high`` and ``ff_rc_low``, in
+       the crossings, and in the process draw, which carries resistor and
+       capacitor sigmas where the kit gives them.
+     - open: the gain row at ``ss_rc_high`` in the driver's signoff run
+       (Specification)

@@ -1,0 +1,20 @@
+# Series power-down switch: one nfet or pfet of several fingers with its tap strip
+
+primitive pd_switch
+
+parameter type    nfet {nfet pfet} choice
+parameter width   2.0  {0.42 5.0}
+parameter length  0.15 {0.15 1.0}
+parameter fingers 8    {1 32} integer
+
+pin d met1
+pin g met1
+pin s met1
+pin b met1
+
+variant default {}
+variant small   {width 0.42 fingers 1}
+variant large   {width 5.0 fingers 32 length 1.0}
+variant pdefault {type pfet width 4.0 fingers 4}
+variant psmall  {type pfet width 0.42 fingers 1 length 1.0}
+variant plarge  {type pfet width 5.0 fingers 32}

@@ -1,0 +1,53 @@
+# lestra-cells
+
+A transmit pre-driver for the 1395-1400 MHz WMTS band on sky130A, and the Magic Tcl
+layout primitives it is assembled from. Later RF blocks (a step attenuator, a VGA and a
+passive mixer) reuse the same primitives. Every layout and netlist is generated from the
+sources here: parameter files, Magic Tcl generators and ngspice benches.
+
+## Set-up
+
+Two commands do everything, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: builds every primitive variant and runs the sign-off |
+| `make test` | builds what is missing, runs the project's tests and the sign-off runs |
+
+`make prims` builds the primitives alone and `make clean` removes `build/`. CI runs
+`.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
+HOME, and prints each stage's time and the pending list.
+
+## Tools
+
+The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds sky130A
+(`PDK` defaults to `sky130A`):
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, the specification) |
+| Magic | drawing the layouts and writing mag, GDS and LEF |
+| Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
+| tclsh 8.6, GNU make | the generators, the netlister and the tests |
+
+`signoff run signoff/prims.toml` judges the primitives. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`, the one list of what is not met or not built yet.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
+| `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister |
+| `benches/` | the ngspice decks that `signoff` runs |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
+| `tests/` | the project's tests (`run.tcl`) and their inputs in `tests/cases/` |
+| `doc/` | short reports, the CI time budget and the design-review table |
+
+Each variant `V` of a primitive `P` becomes the cell `P_V`. `make prims` writes its
+`P_V.mag`, `P_V.gds`, `P_V.lef` and `P_V.spice` into `build/prims/`, and `signoff` writes
+its reports into `build/signoff/`. Nothing under `build/` is committed.
+
+The limits in `signoff/*.limits.toml` are the specification's and are copied unchanged
+from the project's lock.
