@@ -84,7 +84,7 @@ case type_not_a_choice {
     refused tests/cases/pd_switch_xfet.tcl xfet {type xfet}
 }
 case missing_parameter_file {
-    refused tests/cases/pd_switch_absent.tcl default {"not found"}
+    refused tests/cases/pd_switch_absent.tcl absent {"not found"}
 }
 case garbled_parameter_file {
     refused tests/cases/pd_switch_garbled.tcl garbled {garbled "line 16"}
