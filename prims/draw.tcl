@@ -129,8 +129,13 @@ proc draw::via_stack {from to rect} {
     if {$first < 0 || $last < 0 || $first >= $last} {
         error "no via stack from $from to $to"
     }
+    set least_area {li li.6 m1 met1.6 m2 met2.6 m3 met3.6 m4 met4.4a}
     for {set index $first} {$index <= $last} {incr index} {
-        rect [dict get $paint [lindex $layers $index]] {*}$rect
+        set layer [lindex $layers $index]
+        if {[width $rect] * [height $rect] < [rule [dict get $least_area $layer]] - 1e-9} {
+            error "via stack area $rect is below the least area of $layer"
+        }
+        rect [dict get $paint $layer] {*}$rect
     }
     for {set index $first} {$index < $last} {incr index} {
         if {[lindex $layers $index] eq "li"} {

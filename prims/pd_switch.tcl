@@ -14,6 +14,7 @@ proc pd_switch::draw {values} {
     set width [dict get $values width]
     set length [dict get $values length]
     set fingers [dict get $values fingers]
+    set bus [dict get $values bus]
     set diff [dict get {nfet ndiff pfet pdiff} $type]
     set contact [dict get {nfet ndc pfet pdc} $type]
     set tap [dict get {nfet ptap pfet ntap} $type]
@@ -22,7 +23,6 @@ proc pd_switch::draw {values} {
     set to_gate [rule licon.11]
     set end [rule licon.5c]
     set pitch [expr {$length + $cut + 2 * $to_gate}]
-    set bus 0.30
 
     # source and drain columns
     set diff_right [expr {2 * $end + $cut + $fingers * $pitch}]

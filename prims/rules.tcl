@@ -63,6 +63,7 @@ namespace eval rules {
         met4.1      0.30
         met4.2      0.30
         met4.3      0.065
+        met4.4a     0.24
         LU.2        15.0
     }
 }

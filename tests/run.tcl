@@ -80,6 +80,12 @@ case fingers_above_range {
 case fingers_not_whole {
     refused tests/cases/pd_switch_half.tcl half {fingers 2.5}
 }
+case bus_below_range {
+    refused tests/cases/pd_switch_thinbus.tcl thinbus {bus 0.29}
+}
+case bus_above_range {
+    refused tests/cases/pd_switch_widebus.tcl widebus {bus 2.01}
+}
 case type_not_a_choice {
     refused tests/cases/pd_switch_xfet.tcl xfet {type xfet}
 }
@@ -87,7 +93,7 @@ case missing_parameter_file {
     refused tests/cases/pd_switch_absent.tcl absent {"not found"}
 }
 case garbled_parameter_file {
-    refused tests/cases/pd_switch_garbled.tcl garbled {garbled "line 16"}
+    refused tests/cases/pd_switch_garbled.tcl garbled {garbled "line 17"}
 }
 case missing_kit {
     refused tests/cases/pd_switch_kit.tcl kit {nokit} {PDK=nokit}
