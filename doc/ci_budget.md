@@ -1,0 +1,26 @@
+# CI time budget
+
+CI must end within 60 minutes on a 2-core machine. We measure it by running the whole
+CI script in a fresh clone, pinned to two cores:
+
+    taskset -c 0,1 env CI=true bash .ci/run
+
+The run below was made on 2026-12-22 at commit `bd1b242`, on the development machine
+with the Debian packages already installed. Each stage's time is the one `.ci/run`
+printed.
+
+| stage | what it runs | time |
+|---|---|---|
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils) | 3 s |
+| tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
+| prims | `make prims`: seven pd_switch variants, netlist and layout | 2 s |
+| test | `make test`: 16 own tests and `signoff run signoff/prims.toml` | 6 s |
+| total | wall time of `.ci/run` | 11 s |
+
+The sign-off run inside `test` took 6 s for seven cells with DRC, LVS, RC extraction,
+LEF and the switch bench at three corners. On a machine where the packages are missing,
+the install stage also downloads them, which the run above did not exercise.
+
+Nearly all of the budget is still free. The driver's sign-off run and its planted faults
+will start a few hundred ngspice processes at about 4.5 s of model loading each, so this
+table is measured again when they land.
