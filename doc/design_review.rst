@@ -98,7 +98,7 @@ findings here as new rows.
        beside pfets) and puts its body pin on metal.
      - Covered for ``pd_switch``, which draws its tap strip and has its body pin on
        metal 1. ``signoff run signoff/prims.toml``, run by ``make test`` in CI,
-       passes DRC (Magic's full rules and the kit's KLayout deck) on all six
+       passes DRC (Magic's full rules and the kit's KLayout deck) on all seven
        ``pd_switch`` variants.
 
        open for ``inv_cc``, ``mirror``, ``res_fb``, ``cap_mim`` and the rings:

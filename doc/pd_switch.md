@@ -61,10 +61,11 @@ capacitance extracted. The schematic figures come from
 | ss_rc_high, 1.62 V, 85 C | 94.6 | 74.3 |
 | ff_rc_low, 1.98 V, -40 C | 53.4 | 33.8 |
 
-About 20 ohm of the extracted figure is wiring. Magic's resistance extraction places
-each finger's source and drain terminal at one point of its local interconnect column,
-although the mcons along the column carry the current up to metal 1 over its full
-height, so we expect the real layout to lie between the two columns.
+About 20 ohm of the extracted figure is wiring. The extracted netlist puts about 78 ohm
+between each column's metal and its finger, which is of the order of the resistance of
+the column's local interconnect along its length. The mcons along the column carry the
+current up to metal 1 over its full height, so this part of the figure is likely
+pessimistic.
 
 A designer placing the switch in series with a gain stage should use the extracted
 figure, because it is the one the driver's sign-off will see.
