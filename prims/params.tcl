@@ -9,14 +9,18 @@
 #   pin d met1
 #   variant default {}
 #   variant wide {width 5.0 fingers 32}
+#
+# A file may begin with "extends params/pd_switch.tcl" to add variants to another.
 
-namespace eval params {}
+namespace eval params {
+    variable current ""
+}
 
 proc params::fail {file message} {
     return -code error -errorcode {PARAMS} "$file: $message"
 }
 
-proc params::read {file} {
+proc params::text {file} {
     if {![file exists $file]} {
         fail $file "parameter file not found"
     }
@@ -25,28 +29,43 @@ proc params::read {file} {
     }
     set text [::read $channel]
     close $channel
+    return $text
+}
 
+# Run a parameter file's text in the safe interpreter, reporting a Tcl error
+# as a garbled file with its line
+proc params::run {interp file text} {
+    set outer $::params::current
+    set ::params::current $file
+    set status [catch {$interp invokehidden eval $text} message options]
+    set ::params::current $outer
+    if {!$status} {
+        return
+    }
+    if {[dict get $options -errorcode] eq "PARAMS"} {
+        return -code error -errorcode PARAMS $message
+    }
+    set line [lindex [regexp -inline {line (\d+)\)} [dict get $options -errorinfo]] 1]
+    set where [expr {$line ne "" ? " near line $line" : ""}]
+    fail $file "garbled$where: $message"
+}
+
+proc params::read {file} {
+    set text [text $file]
     set interp [interp create -safe]
     foreach command [$interp eval {info commands}] {
-        if {$command ni {rename if list set expr string lindex llength}} {
-            $interp hide $command
-        }
+        $interp hide $command
     }
-    set spec [dict create file $file primitive "" parameters {} pins {} variants {}]
-    set ::params::loading $spec
+    set ::params::loading [dict create file $file primitive "" parameters {} pins {} variants {}]
     foreach command {primitive parameter pin variant} {
-        $interp alias $command ::params::on_$command $file
+        $interp alias $command ::params::on_$command
     }
-    set status [catch {$interp invokehidden eval $text} message options]
+    $interp alias extends ::params::on_extends $interp
+    set status [catch {run $interp $file $text} message options]
     set spec $::params::loading
     interp delete $interp
     if {$status} {
-        if {[dict get $options -errorcode] eq "PARAMS"} {
-            return -code error -errorcode PARAMS $message
-        }
-        set line [lindex [regexp -inline {line (\d+)\)} [dict get $options -errorinfo]] 1]
-        set where [expr {$line ne "" ? " near line $line" : ""}]
-        fail $file "garbled$where: $message"
+        return -options $options $message
     }
 
     if {[dict get $spec primitive] eq ""} {
@@ -67,14 +86,29 @@ proc params::read {file} {
     return $spec
 }
 
-proc params::on_primitive {file name} {
+# Take the primitive, parameters, pins and variants of another file, so that a
+# file of extra variants (a test case, say) need not repeat them
+proc params::on_extends {interp base} {
+    set file $::params::current
+    if {[dict get $::params::loading primitive] ne ""} {
+        fail $file "'extends' must come before everything else"
+    }
+    if {![file exists $base]} {
+        fail $file "extends $base, which is not found"
+    }
+    run $interp $base [text $base]
+}
+
+proc params::on_primitive {name} {
+    set file $::params::current
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         fail $file "primitive name '$name' is not a lower-case word"
     }
     dict set ::params::loading primitive $name
 }
 
-proc params::on_parameter {file name default range {kind real}} {
+proc params::on_parameter {name default range {kind real}} {
+    set file $::params::current
     if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
         fail $file "parameter name '$name' is not a lower-case word"
     }
@@ -97,14 +131,16 @@ proc params::on_parameter {file name default range {kind real}} {
     check_value $file $::params::loading $name $default "the default"
 }
 
-proc params::on_pin {file name layer} {
+proc params::on_pin {name layer} {
+    set file $::params::current
     if {$layer ni {li met1 met2 met3 met4 met5}} {
         fail $file "pin '$name' is declared on unknown layer '$layer'"
     }
     dict set ::params::loading pins $name $layer
 }
 
-proc params::on_variant {file name values} {
+proc params::on_variant {name values} {
+    set file $::params::current
     if {![regexp {^[a-z0-9]+$} $name]} {
         fail $file "variant name '$name' is not a lower-case word without underscores"
     }

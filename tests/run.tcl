@@ -93,7 +93,13 @@ case missing_parameter_file {
     refused tests/cases/pd_switch_absent.tcl absent {"not found"}
 }
 case garbled_parameter_file {
-    refused tests/cases/pd_switch_garbled.tcl garbled {garbled "line 17"}
+    refused tests/cases/pd_switch_garbled.tcl garbled {garbled "line 4"}
+}
+case missing_base_file {
+    refused tests/cases/pd_switch_nobase.tcl nobase {tests/cases/pd_switch_nosuch.tcl "not found"}
+}
+case extends_after_declarations {
+    refused tests/cases/pd_switch_late.tcl late {extends}
 }
 case missing_kit {
     refused tests/cases/pd_switch_kit.tcl kit {nokit} {PDK=nokit}
