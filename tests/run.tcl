@@ -116,6 +116,37 @@ case netlist_total_width {
     expect {[string first " m=" $text] < 0} "psmall carries m=: $text"
 }
 
+# Benches, each run once on a stand-in cell whose answer is known
+
+proc bench_on {deck stand_in parameters} {
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set end [string last "\n.end" $text]
+    expect {$end >= 0} "$deck has no .end line"
+    set folder [file join build tests [file rootname [file tail $deck]]]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n.end"
+    close $channel
+    set status [catch {exec ngspice -b $path 2>@1} output]
+    expect {!$status} "ngspice failed on $path: $output"
+    return $output
+}
+
+proc printed {output name} {
+    expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
+    return $value
+}
+
+case switch_bench_on_resistor {
+    set stand_in ".subckt pd_switch_default d g s b\nR1 d s 47\nR2 g b 1meg\n.ends"
+    set output [bench_on benches/switch.sp $stand_in ".param vdd=1.8"]
+    set value [printed $output ron_ohm]
+    expect {abs($value - 47.0) < 0.01} "ron_ohm is $value for a 47 ohm stand-in"
+}
+
 # The sign-off configuration lists exactly the variants of the parameter files
 
 case signoff_lists_every_variant {
