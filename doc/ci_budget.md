@@ -5,7 +5,7 @@ CI script in a fresh clone, pinned to two cores:
 
     taskset -c 0,1 env CI=true bash .ci/run
 
-The run below was made on 2026-12-22 at commit `bd1b242`, on the development machine
+The run below was made on 2026-12-22 at commit `be60673`, on the development machine
 with the Debian packages already installed. Each stage's time is the one `.ci/run`
 printed.
 
@@ -13,12 +13,12 @@ printed.
 |---|---|---|
 | install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
-| prims | `make prims`: seven pd_switch variants, netlist and layout | 2 s |
-| test | `make test`: 16 own tests and `signoff run signoff/prims.toml` | 6 s |
-| total | wall time of `.ci/run` | 11 s |
+| prims | `make prims`: seven pd_switch variants, netlist and layout | 1 s |
+| test | `make test`: 19 own tests and `signoff run signoff/prims.toml` | 8 s |
+| total | wall time of `.ci/run` | 12 s |
 
-The sign-off run inside `test` took 6 s for seven cells with DRC, LVS, RC extraction,
-LEF and the switch bench at three corners. On a machine where the packages are missing,
+Most of the test stage is the sign-off run, which covers seven cells with DRC, LVS, RC
+extraction, LEF and the switch bench at three corners. On a machine where the packages are missing,
 the install stage also downloads them, which the run above did not exercise.
 
 Nearly all of the budget is still free. The driver's sign-off run and its planted faults
