@@ -21,7 +21,8 @@ HOME, and prints each stage's time and the pending list.
 ## Tools
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds sky130A
-(`PDK` defaults to `sky130A`):
+(`PDK` defaults to `sky130A`). `.ci/run` installs the Debian packages among them (make,
+tcl, KLayout) and checks that the others are present:
 
 | tool | used for |
 |---|---|

@@ -11,15 +11,16 @@ printed.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils) | 3 s |
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
 | prims | `make prims`: seven pd_switch variants, netlist and layout | 1 s |
 | test | `make test`: 19 own tests and `signoff run signoff/prims.toml` | 8 s |
 | total | wall time of `.ci/run` | 12 s |
 
 Most of the test stage is the sign-off run, which covers seven cells with DRC, LVS, RC
-extraction, LEF and the switch bench at three corners. On a machine where the packages are missing,
-the install stage also downloads them, which the run above did not exercise.
+extraction, LEF and the switch bench at three corners. On a machine where the packages
+are missing, the install stage also downloads them, which the run above did not
+exercise.
 
 Nearly all of the budget is still free. The driver's sign-off run and its planted faults
 will start a few hundred ngspice processes at about 4.5 s of model loading each, so this
