@@ -13,15 +13,17 @@ proc fail {message} {
     exit 1
 }
 
-proc magic_script {here generator cell values folder} {
+proc magic_script {here generator cell values pins folder} {
     return [string map [list @HERE@ [list $here] @GENERATOR@ [list $generator] @CELL@ [list $cell] \
-                            @VALUES@ [list $values] @FOLDER@ [list $folder]] {
+                            @VALUES@ [list $values] @PINS@ [list $pins] @FOLDER@ [list $folder]] {
         if {[catch {
             source [file join @HERE@ rules.tcl]
             source [file join @HERE@ draw.tcl]
             source [file join @HERE@ @GENERATOR@.tcl]
+            set draw::declared_pins @PINS@
             load @CELL@ -silent
             @GENERATOR@::draw @VALUES@
+            draw::check_pins_drawn
             select top cell
             cd @FOLDER@
             save @CELL@
@@ -75,7 +77,7 @@ set status [catch {
     set log [file join $scratch magic.log]
     set script [file join $scratch draw.tcl]
     set channel [open $script w]
-    puts $channel [magic_script $here $primitive $cell $values $scratch]
+    puts $channel [magic_script $here $primitive $cell $values [dict get $spec pins] $scratch]
     close $channel
     exec magic -dnull -noconsole -rcfile $rcfile $script >& $log < /dev/null
 } message]
@@ -90,8 +92,12 @@ if {!$status} {
 if {$status} {
     if {[info exists log] && [file exists $log]} {
         set channel [open $log]
-        puts stderr [string trim [read $channel]]
+        set text [string trim [read $channel]]
         close $channel
+        puts stderr $text
+        if {[regexp -line {^magic: (.+)$} $text -> reason]} {
+            set message $reason
+        }
     }
     file delete -force $scratch
     fail "$file: $cell: $message"

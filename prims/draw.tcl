@@ -159,9 +159,25 @@ proc draw::via_stack {from to rect} {
 
 # Labels and pins
 
+# Pin layers declared by the parameter file, set by prims/build.tcl
+namespace eval draw {
+    variable declared_pins {}
+    variable drawn_pins {}
+}
+
 # A port of the cell: a label on the layer given, over the rectangle, made a
-# port so that extraction, LEF and GDS carry it as a pin
+# port so that extraction, LEF and GDS carry it as a pin. The layer must be
+# the one the parameter file declares for the pin.
 proc draw::pin {name layer rect {use signal}} {
+    variable declared_pins
+    if {![dict exists $declared_pins $name]} {
+        error "pin $name is not declared in the parameter file"
+    }
+    if {[dict get $declared_pins $name] ne $layer} {
+        error "pin $name is drawn on $layer but declared on [dict get $declared_pins $name]"
+    }
+    variable drawn_pins
+    lappend drawn_pins $name
     set magic_layer [dict get {li locali met1 metal1 met2 metal2 met3 metal3 met4 metal4 met5 metal5} $layer]
     select {*}$rect
     magic label $name center $magic_layer
@@ -185,4 +201,14 @@ proc draw::tap_strip {kind x1 x2 y} {
     set li [licon $contact $cut x]
     set m1 [mcon [grow $li [expr {-[rule met1.5] - [rule li.5]}] 0] x]
     return [dict create tap $tap li $li m1 $m1]
+}
+
+proc draw::check_pins_drawn {} {
+    variable declared_pins
+    variable drawn_pins
+    foreach name [dict keys $declared_pins] {
+        if {$name ni $drawn_pins} {
+            error "pin $name is declared in the parameter file but not drawn"
+        }
+    }
 }

@@ -101,6 +101,15 @@ case missing_base_file {
 case extends_after_declarations {
     refused tests/cases/pd_switch_late.tcl late {extends}
 }
+case pin_on_other_layer {
+    refused tests/cases/pd_switch_pinlayer.tcl pinlayer {"pin d" met2}
+}
+case declared_pin_not_drawn {
+    refused tests/cases/pd_switch_pinextra.tcl pinextra {"pin x" "not drawn"}
+}
+case drawn_pin_not_declared {
+    refused tests/cases/pd_switch_pinundeclared.tcl pinundeclared {"pin b" "not declared"}
+}
 case missing_kit {
     refused tests/cases/pd_switch_kit.tcl kit {nokit} {PDK=nokit}
 }
