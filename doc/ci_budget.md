@@ -5,16 +5,16 @@ CI script in a fresh clone, pinned to two cores:
 
     taskset -c 0,1 env CI=true bash .ci/run
 
-The run below was made on 2026-12-22 at commit `9f8df54`, on the development machine
+The run below was made on 2026-12-22 at commit `a55a52c`, on the development machine
 with the Debian packages already installed. Each stage's time is the one `.ci/run`
 printed.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 3 s |
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 2 s |
 | tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
 | prims | `make prims`: seven pd_switch variants, netlist and layout | 1 s |
-| test | `make test`: 19 own tests and `signoff run signoff/prims.toml` | 7 s |
+| test | `make test`: 22 own tests and `signoff run signoff/prims.toml` | 8 s |
 | total | wall time of `.ci/run` | 11 s |
 
 Most of the test stage is the sign-off run, which covers seven cells with DRC, LVS, RC

@@ -36,7 +36,7 @@ The netlist gives W as the total width over all fingers, with nf beside it. For 
 ## Variants
 
 Areas are those of `signoff run signoff/prims.toml` in the CI budget run (commit
-`9f8df54`, 2026-12-22), where every variant passed DRC, LVS, extraction and LEF.
+`a55a52c`, 2026-12-22), where every variant passed DRC, LVS, extraction and LEF.
 
 | cell | type | W x fingers (um) | L (um) | bus (um) | area (um2) |
 |---|---|---|---|---|---|
