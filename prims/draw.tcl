@@ -120,8 +120,10 @@ proc draw::via_tile {via} {
 }
 
 # Connect the metal layers from one to another through the area given, which
-# every metal of the stack covers whole. Layers are li, m1, m2, m3, m4.
-proc draw::via_stack {from to rect} {
+# every metal of the stack covers whole. Layers are li, m1, m2, m3, m4. The
+# least area is checked on every layer except those listed as joined, which
+# the caller continues beyond the area.
+proc draw::via_stack {from to rect {joined {}}} {
     set layers {li m1 m2 m3 m4}
     set paint {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4}
     set first [lsearch $layers $from]
@@ -132,7 +134,7 @@ proc draw::via_stack {from to rect} {
     set least_area {li li.6 m1 met1.6 m2 met2.6 m3 met3.6 m4 met4.4a}
     for {set index $first} {$index <= $last} {incr index} {
         set layer [lindex $layers $index]
-        if {[width $rect] * [height $rect] < [rule [dict get $least_area $layer]] - 1e-9} {
+        if {$layer ni $joined && [width $rect] * [height $rect] < [rule [dict get $least_area $layer]] - 1e-9} {
             error "via stack area $rect is below the least area of $layer"
         }
         rect [dict get $paint $layer] {*}$rect
@@ -155,6 +157,36 @@ proc draw::via_stack {from to rect} {
         rect $via {*}$tile
     }
     return $rect
+}
+
+# Gate straps
+
+# A gate bus: one poly bar over each run of fingers given as {left right},
+# each contacted along its length, joined and strapped on metal 1 with mcon
+# over the whole band. The band is the contact row {x1 y1 x2 y2}, one licon
+# tall; the strap covers it from x1 to x2. Returns the metal 1 rectangle.
+proc draw::gate_strap {runs band} {
+    set cut [rule licon.1]
+    set least [expr {$cut + 2 * [rule licon.8a]}]
+    lassign $band x1 y1 x2 y2
+    if {abs($y2 - $y1 - $cut) > 1e-6} {
+        error "gate strap band $band is not one licon tall"
+    }
+    foreach run $runs {
+        lassign $run left right
+        set short [expr {$least - ($right - $left)}]
+        if {$short > 0} {
+            set left [expr {$left - $short / 2.0}]
+            set right [expr {$right + $short / 2.0}]
+        }
+        rect poly $left [expr {$y1 - [rule licon.8]}] $right [expr {$y2 + [rule licon.8]}]
+        set contact [list [expr {$left + [rule licon.8a]}] $y1 [expr {$right - [rule licon.8a]}] $y2]
+        if {[lindex $contact 0] - [rule li.5] < $x1 - 1e-9 || [lindex $contact 2] + [rule li.5] > $x2 + 1e-9} {
+            error "gate strap band $band does not cover the contact of run $run"
+        }
+        licon pc $contact x
+    }
+    return [mcon $band x]
 }
 
 # Labels and pins
