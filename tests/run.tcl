@@ -39,9 +39,11 @@ proc leftovers {cell} {
 }
 
 # A bad parameter file must stop the build with a message naming the file and
-# the words given, and leave nothing of the cell behind
+# the words given, and leave nothing of the cell behind. Each case file is
+# named after the cell that it would build.
 proc refused {file variant words {settings {}}} {
-    set cell pd_switch_$variant
+    set cell [file rootname [file tail $file]]
+    expect {[string match ?*_$variant $cell]} "$file is not named PRIMITIVE_$variant.tcl"
     file mkdir build/prims
     foreach stale [leftovers $cell] {
         file delete -force $stale
@@ -114,6 +116,28 @@ case missing_kit {
     refused tests/cases/pd_switch_kit.tcl kit {nokit} {PDK=nokit}
 }
 
+foreach {name variant words} {
+    width_n_below_range    nnarrow {width_n 0.41}
+    width_n_above_range    nwide   {width_n 5.01}
+    width_p_below_range    pnarrow {width_p 0.41}
+    width_p_above_range    pwide   {width_p 5.01}
+    length_below_range     short   {length 0.14}
+    length_above_range     long    {length 1.01}
+    pairs_a_below_range    nopaira {pairs_a "is 0"}
+    pairs_a_above_range    manya   {pairs_a 17}
+    pairs_b_below_range    nopairb {pairs_b "is 0"}
+    pairs_b_above_range    manyb   {pairs_b 17}
+    bus_below_range        thinbus {bus 0.39}
+    bus_above_range        widebus {bus 2.01}
+    pairs_not_whole        half    {pairs_a 2.5}
+    unknown_parameter      unknown {pairs}
+} {
+    case inv_cc_$name [list refused tests/cases/inv_cc_$variant.tcl $variant $words]
+}
+case inv_cc_missing_kit {
+    refused tests/cases/inv_cc_kit.tcl kit {nokit} {PDK=nokit}
+}
+
 # Netlists
 
 case netlist_total_width {
@@ -125,9 +149,65 @@ case netlist_total_width {
     expect {[string first " m=" $text] < 0} "psmall carries m=: $text"
 }
 
+case netlist_inv_cc {
+    set spec [params::read params/inv_cc.tcl]
+    set text [netlist::text $spec default]
+    foreach line {
+        "XMNA outa ina_n sn vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=20"
+        "XMPB outb inb_p sp vdd sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=20"
+        "XDN2 sn sn sn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1"
+        "XDP1 sp sp sp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1"
+    } {
+        expect {[string first $line $text] >= 0} "default lacks '$line': $text"
+    }
+    expect {[string first " m=" $text] < 0} "default carries m=: $text"
+
+    # both pair counts odd: A owns the end columns beside the dummies
+    set text [netlist::text $spec oddskew]
+    foreach line {
+        "XMNA outa ina_n sn vss sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=6"
+        "XMPB outb inb_p sp vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2"
+        "XDN1 outa sn sn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1"
+        "XDP2 outa sp sp vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1"
+    } {
+        expect {[string first $line $text] >= 0} "oddskew lacks '$line': $text"
+    }
+}
+
+# Finger order of inv_cc over the whole range of pair counts: A and B share
+# their centroid, every drain sits between fingers of one inverter, and the
+# finger counts are those of the netlist
+
+case inv_cc_order_common_centroid {
+    namespace eval ::draw {}
+    source prims/inv_cc.tcl
+    for {set pairs_a 1} {$pairs_a <= 16} {incr pairs_a} {
+        for {set pairs_b 1} {$pairs_b <= 16} {incr pairs_b} {
+            set fingers [inv_cc::order $pairs_a $pairs_b]
+            set where "$pairs_a and $pairs_b pairs: [join $fingers {}]"
+            expect {[lsearch -all $fingers a] ne "" && [llength [lsearch -all $fingers a]] == 2 * $pairs_a} "A count, $where"
+            expect {[llength [lsearch -all $fingers b]] == 2 * $pairs_b} "B count, $where"
+            expect {$fingers eq [lreverse $fingers]} "not mirror-symmetric, $where"
+            set sum(a) 0.0
+            set sum(b) 0.0
+            set index 0
+            foreach side $fingers {
+                set sum($side) [expr {$sum($side) + $index}]
+                incr index
+            }
+            expect {abs($sum(a) / (2 * $pairs_a) - $sum(b) / (2 * $pairs_b)) < 1e-9} "centroids differ, $where"
+            set first [expr {$pairs_a % 2 && $pairs_b % 2 ? 2 : 1}]
+            for {set column $first} {$column < [llength $fingers]} {incr column 2} {
+                set pair [lrange $fingers [expr {$column - 1}] $column]
+                expect {[lindex $pair 0] eq [lindex $pair 1]} "drain column $column between [join $pair { and }], $where"
+            }
+        }
+    }
+}
+
 # Benches, each run once on a stand-in cell whose answer is known
 
-proc bench_on {deck stand_in parameters} {
+proc bench_on {deck stand_in parameters {control {}}} {
     set channel [open $deck]
     set text [read $channel]
     close $channel
@@ -137,15 +217,24 @@ proc bench_on {deck stand_in parameters} {
     file mkdir $folder
     set path [file join $folder deck.sp]
     set channel [open $path w]
-    puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n.end"
+    puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n$control\n.end"
     close $channel
-    set status [catch {exec ngspice -b $path 2>@1} output]
+
+    # Set one thread, because ngspice runs the kit's BSIM4 fets on two unless
+    # told otherwise. The kit's fets need the hsa mode to find their bins.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set settings SPICE_USERINIT_DIR=[file normalize $folder]
+    set status [catch {exec env $settings ngspice -b $path 2>@1} output]
     expect {!$status} "ngspice failed on $path: $output"
+    expect {![regexp -nocase -line {^\s*(error|fatal)} $output]} "ngspice reported an error on $path: $output"
     return $output
 }
 
 proc printed {output name} {
     expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
+    expect {[string is double -strict $value]} "$name is not a number: $value"
     return $value
 }
 
@@ -154,6 +243,72 @@ case switch_bench_on_resistor {
     set output [bench_on benches/switch.sp $stand_in ".param vdd=1.8"]
     set value [printed $output ron_ohm]
     expect {abs($value - 47.0) < 0.01} "ron_ohm is $value for a 47 ohm stand-in"
+}
+
+# Stand-in inverters of gain 4 and 2, each way round: the difference is
+# 6.02 dB either way, and gain_db is always inverter A's
+
+proc inverter_stand_in {gain_a gain_b} {
+    return [join [list \
+        ".subckt inv_cc_default ina_n ina_p outa inb_n inb_p outb sn sp vss vdd" \
+        "Ea outa 0 ina_n 0 -$gain_a" \
+        "Eb outb 0 inb_n 0 -$gain_b" \
+        "Rp ina_p inb_p 1meg" \
+        "Rs sn sp 1meg" \
+        "Rb vss vdd 1meg" \
+        ".ends"] \n]
+}
+
+case inverter_bench_on_stand_in {
+    foreach {gain_a gain_b} {4 2 2 4} {
+        set output [bench_on benches/inverter.sp [inverter_stand_in $gain_a $gain_b] ".param vdd=1.8"]
+        set expected [expr {20 * log10($gain_a)}]
+        expect {abs([printed $output gain_db] - $expected) < 0.01} "gain_db for A of $gain_a: $output"
+        expect {abs([printed $output gain_diff_db] - 6.0206) < 0.01} "gain_diff_db for $gain_a and $gain_b: $output"
+    }
+}
+
+# Inverter A of the default inv_cc on the kit's typical models, against the
+# gain from its own operating point
+
+case inverter_gain_by_hand {
+    set folder build/tests/inverter_gain_by_hand
+    file mkdir $folder
+    set netlist [file normalize [netlist::write [params::read params/inv_cc.tcl] default $folder]]
+    set models [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice sky130.lib.spice]
+    expect {[file exists $models]} "no models at $models"
+
+    set devices {
+        n m.xdut.xmna.msky130_fd_pr__nfet_01v8
+        p m.xdut.xmpa.msky130_fd_pr__pfet_01v8
+    }
+    set quantities {gm gds capbd cgdo}
+    set names {}
+    set control {.control}
+    foreach {row device} $devices {
+        foreach quantity $quantities {
+            lappend names ${quantity}_$row
+            lappend control "let ${quantity}_$row = @$device\[$quantity\]"
+        }
+    }
+    lappend control "print $names" .endc
+    set parameters ".lib $models tt\n.param vdd=1.8\n.temp 27"
+    set output [bench_on benches/inverter.sp ".include $netlist" $parameters [join $control \n]]
+    foreach vector $names {
+        set point($vector) [printed $output $vector]
+    }
+    set simulated [printed $output gain_db]
+
+    # Cout is the load and, of both fets, the drain junction (capbd) and the
+    # gate-drain overlap (cgdo); the gain is taken against v(ina), so the
+    # overlap loads the output. The intrinsic drain terms are left out.
+    set omega [expr {2 * acos(-1) * 1.4e9}]
+    set cout [expr {0.25e-12 + $point(capbd_n) + $point(capbd_p) + $point(cgdo_n) + $point(cgdo_p)}]
+    set gm [expr {$point(gm_n) + $point(gm_p)}]
+    set conductance [expr {$point(gds_n) + $point(gds_p) + 1 / 10e3}]
+    set hand [expr {20 * log10($gm / hypot($conductance, $omega * $cout))}]
+    expect {abs($hand - $simulated) <= 1.0} \
+        "gain of A by hand [format %.2f $hand] dB, simulated [format %.2f $simulated] dB (gm $gm S, gds+1/Rf $conductance S, Cout $cout F)"
 }
 
 # The sign-off configuration lists exactly the variants of the parameter files
@@ -180,7 +335,7 @@ set passed 0
 set failed 0
 set missed 0
 foreach {name body} $cases {
-    set status [catch {uplevel #0 $body} message]
+    set status [catch {apply [list {} $body]} message]
     if {$name in $misses} {
         if {$status} {
             puts "MISS  $name (listed): $message"
