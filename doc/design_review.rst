@@ -2,10 +2,10 @@ Design review findings
 ======================
 
 The project architecture went through one design review before any design work
-started, and the table below lists the findings DR1 to DR13 of the design review of
-the plan with the fix now in the architecture and the test or run that covers each
-one. Later work that changes the architecture gets the same review and adds its
-findings here as new rows.
+started, and a second round when the disabled state and the layout of the gain
+devices changed. The table below lists the findings DR1 to DR15 with the fix now in
+the architecture and the test or run that covers each one. Later work that changes
+the architecture gets the same review and adds its findings here as new rows.
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +96,13 @@ findings here as new rows.
        Magic's latch-up rules, and a pfet body pin has no metal.
      - Every device primitive draws its own tap strip (p-tap beside nfets, n-tap
        beside pfets) and puts its body pin on metal.
-     - Covered for ``pd_switch``, which draws its tap strip and has its body pin on
-       metal 1. ``signoff run signoff/prims.toml``, run by ``make test`` in CI,
-       passes DRC (Magic's full rules and the kit's KLayout deck) on all seven
-       ``pd_switch`` variants.
+     - Covered for ``pd_switch`` and ``inv_cc``, which draw their tap strips and
+       have their body pins on metal 1. ``signoff run signoff/prims.toml``, run by
+       ``make test`` in CI, passes DRC (Magic's full rules and the kit's KLayout
+       deck) on all seven ``pd_switch`` and all five ``inv_cc`` variants.
 
-       open for ``inv_cc``, ``mirror``, ``res_fb``, ``cap_mim`` and the rings:
-       signoff DRC on each of their variants as they are added (Primitives)
+       open for ``mirror``, ``res_fb``, ``cap_mim`` and the rings: signoff DRC on
+       each of their variants as they are added (Primitives)
    * - DR10
      - medium
      - With one deck per point the sizing study needs about 1,575 decks at 4.5 s of
@@ -135,3 +135,31 @@ findings here as new rows.
        capacitor sigmas where the kit gives them.
      - open: the gain row at ``ss_rc_high`` in the driver's signoff run
        (Specification)
+   * - DR14
+     - high
+     - With ``en`` low nothing holds ``out``, the PA input or the gain nfet's gate.
+       A pull-down on ``out`` puts the whole supply across the 80 um gain pfet,
+       whose leakage at ff and 85 C is 2.03 uA at 1.8 V and 2.73 uA at 1.98 V,
+       over the off-current limit.
+     - A 1 um ``pd_switch`` pfet gated by ``en`` holds ``out`` at VDD. The enable
+       bench starts from the settled disabled state, and the leak bench prints
+       ``vout_off_v`` as a row of our own.
+     - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
+       ``vout_off_v`` row, in the driver's signoff run (The driver)
+   * - DR15
+     - high
+     - The first switch generator's gate bus is local interconnect fed from one
+       end. A 20-finger gain device has 209 ohm (nfet) and 226 ohm (pfet) of gate
+       resistance at 1.4 GHz against 29 and 48 ohm from the kit's generator, and
+       the inverter loses 0.7 dB of its 2.1 dB layout loss there.
+     - Every device generator straps its gate bus on metal 1 with mcon along its
+       whole length, through one shared procedure (``draw::gate_strap``). The
+       sizing study carries a measured layout allowance.
+     - Partly covered. ``inv_cc`` draws its gate straps with ``draw::gate_strap``,
+       and its default variant loses 1.6 dB from schematic to extraction at tt in
+       the prims signoff run (``doc/inv_cc.md``).
+
+       open: ``pd_switch`` still has the one-ended bus; the ``gate`` bench with its
+       own rows (at most 30 ohm for the nfet and 50 ohm for the pfet); the
+       allowance checked against the extracted ``inv_cc`` at tt (Layout of the gain
+       devices)
