@@ -112,11 +112,12 @@ proc inv_cc::row {type width length pitch to_gate fingers first near bus} {
         licon $contact [at $area] y
         set metal [enclose $area [rule met1.4] [rule met1.5] y]
         mcon [at $area] y
-        set kind source
-        if {$column > 0 && $column < $count && ($column - 1) % 2} {
-            set kind [expr {$first eq "source" ? "drain" : "source"}]
-        } elseif {$column > 0 && $column < $count} {
+        if {$column == 0 || $column == $count} {
+            set kind source
+        } elseif {($column - 1) % 2 == 0} {
             set kind $first
+        } else {
+            set kind [expr {$first eq "source" ? "drain" : "source"}]
         }
         set centre [expr {$left + $cut / 2.0}]
         if {$kind eq "source"} {
