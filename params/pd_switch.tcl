@@ -9,7 +9,7 @@ parameter length  0.15 {0.15 1.0}
 parameter fingers 8    {1 32} integer
 parameter bus     0.5  {0.3 2.0}
 
-pin d met1
+pin d met2
 pin g met1
 pin s met1
 pin b met1
@@ -21,3 +21,5 @@ variant odd      {width 1.0 fingers 3 length 0.5}
 variant pdefault {type pfet width 4.0 fingers 4}
 variant psmall   {type pfet width 0.42 fingers 1 length 1.0 bus 0.3}
 variant plarge   {type pfet width 5.0 fingers 32 bus 2.0}
+variant gain     {fingers 20}
+variant pgain    {type pfet width 4.0 fingers 20}

@@ -161,6 +161,17 @@ proc draw::via_stack {from to rect {joined {}}} {
 
 # Gate straps
 
+# The lowest contact band of a gate strap above a diffusion of the width given,
+# a poly-contact spacing from the diffusion and clear of its contact columns'
+# local interconnect and metal 1
+proc draw::strap_bottom {type width} {
+    set to_diff [rule [dict get {nfet licon.14 pfet licon.9+psdm.5a} $type]]
+    set column_top [expr {$width - [rule licon.5a] + [rule met1.5]}]
+    return [expr {max($width + $to_diff,
+                      $width - [rule licon.5a] + [rule li.5] + [rule li.3],
+                      $column_top + [rule met1.2] + [rule met1.4])}]
+}
+
 # A gate bus: one poly bar over each run of fingers given as {left right},
 # each contacted along its length, joined and strapped on metal 1 with mcon
 # over the whole band. The band is the contact row {x1 y1 x2 y2}, one licon

@@ -75,9 +75,7 @@ proc inv_cc::heights {type width bus} {
     set cut [rule licon.1]
     set to_diff [rule [dict get {nfet licon.14 pfet licon.9+psdm.5a} $type]]
     set column_top [expr {$width - [rule licon.5a] + [rule met1.5]}]
-    set near [expr {max($width + $to_diff,
-                        $width - [rule licon.5a] + [rule li.5] + [rule li.3],
-                        $column_top + [rule met1.2] + [rule met1.4])}]
+    set near [strap_bottom $type $width]
     set far [expr {$near + $cut + 2 * [rule met1.4] + [rule met1.2]}]
     set column_bottom [expr {[rule licon.5a] - [rule met1.5]}]
     set source_top [expr {$column_bottom - [rule met1.2]}]

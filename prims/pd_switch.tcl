@@ -1,9 +1,9 @@
 # Series power-down switch: a row of gate fingers over one diffusion, sources
 # and drains alternating from the left, with its tap strip below.
 #
-# Top to bottom: drain bus (m1), gate pad (m1) over the gate bus (poly and li),
-# the fingers, the source bus (m1), the tap strip (body, m1). Source and drain
-# columns rise on m1 from li, so the two buses never cross.
+# Top to bottom: drain bus (m2), gate strap (poly, li and m1), the fingers, the
+# source bus (m1), the tap strip (body, m1). Sources run down on m1 and drains
+# rise on m2 over the strap, so no bus crosses another on its own layer.
 
 namespace eval pd_switch {
     namespace path ::draw
@@ -35,41 +35,26 @@ proc pd_switch::draw {values} {
         lappend columns $area
     }
 
-    # gate fingers and gate bus
-    set gate_bottom [expr {-[rule poly.8]}]
-    set li_top [expr {$width - [rule licon.5a] + [rule li.5]}]
-    set to_diff [rule [dict get {nfet licon.14 pfet licon.9+psdm.5a} $type]]
-    set pc_bottom [expr {max($width + $to_diff, $li_top + [rule li.3])}]
-    set pc_top [expr {$pc_bottom + $cut}]
-    set poly_bottom [expr {$pc_bottom - [rule licon.8]}]
-    set poly_top [expr {$pc_top + [rule licon.8]}]
+    # gate fingers under one strap
+    set band_bottom [strap_bottom $type $width]
+    set band_top [expr {$band_bottom + $cut}]
+    set run_left [expr {$end + $cut + $to_gate}]
+    set run_right [expr {$run_left + ($fingers - 1) * $pitch + $length}]
     for {set finger 0} {$finger < $fingers} {incr finger} {
-        set left [expr {$end + $cut + $to_gate + $finger * $pitch}]
-        rect poly $left $gate_bottom [expr {$left + $length}] $poly_top
+        set left [expr {$run_left + $finger * $pitch}]
+        rect poly $left [expr {-[rule poly.8]}] [expr {$left + $length}] [expr {$band_top + [rule licon.8]}]
     }
-    set pc_left [expr {$end + $cut + $to_gate}]
-    set pc_right [expr {$pc_left + ($fingers - 1) * $pitch + $length}]
-    set short [expr {$cut + 2 * [rule licon.8a] - ($pc_right - $pc_left)}]
-    if {$short > 0} {
-        set pc_left [expr {$pc_left - $short / 2.0}]
-        set pc_right [expr {$pc_right + $short / 2.0}]
-    }
-    rect poly $pc_left $poly_bottom $pc_right $poly_top
-    set gate_li [licon pc [list [expr {$pc_left + [rule licon.8a]}] $pc_bottom [expr {$pc_right - [rule licon.8a]}] $pc_top] x]
+    set short [expr {max(0.0, $cut + 2 * [rule licon.8a] - ($run_right - $run_left)) / 2.0}]
+    set band [list [expr {$run_left - $short}] $band_bottom [expr {$run_right + $short}] $band_top]
+    set strap [gate_strap [list [list $run_left $run_right]] $band]
 
-    # gate pad over the first column, clear of the second column's metal
-    set first [lindex $columns 0]
-    rect locali [expr {[lindex $first 0] - [rule li.5]}] $pc_bottom [lindex $gate_li 2] $pc_top
-    lassign [mcon [list [lindex $first 0] $pc_bottom [lindex $first 2] $pc_top] x] x1 y1 x2 y2
-    set y2 [ongrid_up [expr {max($y2, $y1 + [rule met1.6] / ($x2 - $x1))}]]
-    set pad [rect metal1 $x1 $y1 $x2 $y2]
-
-    # metal columns, sources down to their bus and drains up to theirs
+    # sources down to their bus on m1, drains up over the strap to theirs on m2
     set column_bottom [expr {[rule licon.5a] - [rule met1.5]}]
     set source_top [expr {$column_bottom - [rule met1.2]}]
     set source_bottom [expr {$source_top - $bus}]
-    set drain_bottom [expr {[lindex $pad 3] + [rule met1.2]}]
+    set drain_bottom [lindex $strap 3]
     set drain_top [expr {$drain_bottom + $bus}]
+    set via_width [expr {[via_tile via1] + 2 * [lindex [via_inset via1] 0]}]
     set sources {}
     set drains {}
     set index 0
@@ -79,13 +64,17 @@ proc pd_switch::draw {values} {
             rect metal1 $x1 $source_bottom $x2 $y2
             lappend sources $x1 $x2
         } else {
-            rect metal1 $x1 $y1 $x2 $drain_top
-            lappend drains $x1 $x2
+            set centre [expr {($x1 + $x2) / 2.0}]
+            set left [expr {$centre - $via_width / 2.0}]
+            set right [expr {$centre + $via_width / 2.0}]
+            via_stack m1 m2 [list $left $y1 $right $y2]
+            rect metal2 $left $y1 $right $drain_top
+            lappend drains $left $right
         }
         incr index
     }
     set source_bus [rect metal1 [lindex $sources 0] $source_bottom [lindex $sources end] $source_top]
-    set drain_bus [rect metal1 [lindex $drains 0] $drain_bottom [lindex $drains end] $drain_top]
+    set drain_bus [rect metal2 [lindex $drains 0] $drain_bottom [lindex $drains end] $drain_top]
 
     # tap strip, below the source bus and a diffusion spacing from the fingers
     set tap_height [expr {2 * [rule licon.5c] + $cut}]
@@ -98,8 +87,8 @@ proc pd_switch::draw {values} {
         rect nwell [expr {-$well}] [expr {$tap_bottom - [rule difftap.10]}] [expr {$diff_right + $well}] [expr {$width + $well}]
     }
 
-    pin d met1 $drain_bus
-    pin g met1 $pad
+    pin d met2 $drain_bus
+    pin g met1 $strap
     pin s met1 $source_bus
     pin b met1 [dict get $strip m1] [dict get {nfet ground pfet power} $type]
 }

@@ -8,7 +8,7 @@ parameter length  0.15 {0.15 1.0}
 parameter fingers 8    {1 32} integer
 parameter bus     0.5  {0.3 2.0}
 
-pin d met1
+pin d met2
 pin g met1
 pin s met1
 
