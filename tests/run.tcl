@@ -104,7 +104,7 @@ case extends_after_declarations {
     refused tests/cases/pd_switch_late.tcl late {extends}
 }
 case pin_on_other_layer {
-    refused tests/cases/pd_switch_pinlayer.tcl pinlayer {"pin d" met2}
+    refused tests/cases/pd_switch_pinlayer.tcl pinlayer {"pin d" "declared on met1"}
 }
 case declared_pin_not_drawn {
     refused tests/cases/pd_switch_pinextra.tcl pinextra {"pin x" "not drawn"}
@@ -243,6 +243,28 @@ case switch_bench_on_resistor {
     set output [bench_on benches/switch.sp $stand_in ".param vdd=1.8"]
     set value [printed $output ron_ohm]
     expect {abs($value - 47.0) < 0.01} "ron_ohm is $value for a 47 ohm stand-in"
+}
+
+# Stand-in gates of 25 ohm and 100 fF (nfet) and 40 ohm and 200 fF (pfet), so
+# that swapped cells or a lost sign show
+
+case gate_bench_on_stand_in {
+    set stand_in [join {
+        ".subckt pd_switch_gain d g s b"
+        "R1 g x 25"
+        "C1 x s 100f"
+        "R2 d b 1meg"
+        ".ends"
+        ".subckt pd_switch_pgain d g s b"
+        "R1 g x 40"
+        "C1 x s 200f"
+        "R2 d b 1meg"
+        ".ends"} \n]
+    set output [bench_on benches/gate.sp $stand_in ".param vdd=1.8"]
+    foreach {name expected} {rg_n_ohm 25 cg_n_ff 100 rg_p_ohm 40 cg_p_ff 200} {
+        set value [printed $output $name]
+        expect {abs($value - $expected) < 0.01 * $expected} "$name is $value for a stand-in of $expected"
+    }
 }
 
 # Stand-in inverters of gain 4 and 2, each way round: the difference is
