@@ -146,6 +146,12 @@ the architecture gets the same review and adds its findings here as new rows.
        ``vout_off_v`` as a row of our own.
      - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
        ``vout_off_v`` row, in the driver's signoff run (The driver)
+
+       The second review's case 1 raised the same failure and suggested a
+       ``pd_switch`` nfet from ``out`` to vss. The hold pfet replaces it, because
+       a pull-down fails the off-current row through the gain pfet's leakage. The
+       case's other point, the time for the nfet gate to move to its bias, is
+       bounded by the start-up time constants of about 23 ns or less.
    * - DR15
      - high
      - The first switch generator's gate bus is local interconnect fed from one
@@ -155,11 +161,14 @@ the architecture gets the same review and adds its findings here as new rows.
      - Every device generator straps its gate bus on metal 1 with mcon along its
        whole length, through one shared procedure (``draw::gate_strap``). The
        sizing study carries a measured layout allowance.
-     - Partly covered. ``inv_cc`` draws its gate straps with ``draw::gate_strap``,
-       and its default variant loses 1.6 dB from schematic to extraction at tt in
-       the prims signoff run (``doc/inv_cc.md``).
+     - Covered by the ``gate`` bench and its two rows of our own in
+       ``signoff/prims.toml``, run in CI: the real part of the gate impedance at
+       1.4 GHz of ``pd_switch_gain`` (nfet 2 um x 20) and ``pd_switch_pgain``
+       (pfet 4 um x 20) must be at most 30 and 50 ohm at every corner. Both
+       generators draw their gates with ``draw::gate_strap``. At tt the nfet went
+       from 209.4 to 27.9 ohm and the pfet from 225.6 to 44.0 ohm
+       (``doc/pd_switch.md``), and the ``inv_cc`` default loses 1.6 dB from
+       schematic to extraction (``doc/inv_cc.md``).
 
-       open: ``pd_switch`` still has the one-ended bus; the ``gate`` bench with its
-       own rows (at most 30 ohm for the nfet and 50 ohm for the pfet); the
-       allowance checked against the extracted ``inv_cc`` at tt (Layout of the gain
-       devices)
+       open: the layout allowance of the sizing study, checked against the
+       extracted ``inv_cc`` at tt (Layout of the gain devices)
