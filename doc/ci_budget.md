@@ -5,20 +5,20 @@ CI script in a fresh clone, pinned to two cores:
 
     taskset -c 0,1 env CI=true bash .ci/run
 
-The run below was made on 2026-12-22 at commit `54a73c9`, on the development machine
+The run below was made on 2026-12-22 at commit `e09117c`, on the development machine
 with the Debian packages already installed. Each stage's time is the one `.ci/run`
 printed.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 2 s |
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
-| prims | `make prims`: seven pd_switch and five inv_cc variants, netlist and layout | 3 s |
-| test | `make test`: 41 own tests and `signoff run signoff/prims.toml` | 28 s |
-| total | sum of the stages | 33 s |
+| prims | `make prims`: nine pd_switch and five inv_cc variants, netlist and layout | 3 s |
+| test | `make test`: 42 own tests and `signoff run signoff/prims.toml` | 28 s |
+| total | sum of the stages | 34 s |
 
-About half of the test stage is the sign-off run, which covers twelve cells with DRC,
-LVS, RC extraction, LEF, and the switch and inverter benches at three corners. Most of
+About half of the test stage is the sign-off run, which covers fourteen cells with DRC,
+LVS, RC extraction, LEF, and the switch, inverter and gate benches at three corners. Most of
 the rest is the hand calculation test, which loads the kit's models in ngspice once. On
 a machine where the packages are missing, the install stage also downloads them, which
 the run above did not exercise.
