@@ -17,11 +17,11 @@ printed.
 | test | `make test`: 42 own tests and `signoff run signoff/prims.toml` | 28 s |
 | total | sum of the stages | 34 s |
 
-About half of the test stage is the sign-off run, which covers fourteen cells with DRC,
-LVS, RC extraction, LEF, and the switch, inverter and gate benches at three corners. Most of
-the rest is the hand calculation test, which loads the kit's models in ngspice once. On
-a machine where the packages are missing, the install stage also downloads them, which
-the run above did not exercise.
+About half of the test stage is the sign-off run, which covers fourteen cells with
+DRC, LVS, RC extraction, LEF, and the switch, inverter and gate benches at three
+corners. Most of the rest is the hand calculation test, which loads the kit's models in
+ngspice once. On a machine where the packages are missing, the install stage also
+downloads them, which the run above did not exercise.
 
 Nearly all of the budget is still free. The driver's sign-off run and its planted faults
 will start a few hundred ngspice processes at about 4.5 s of model loading each, so this
