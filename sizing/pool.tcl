@@ -1,0 +1,167 @@
+# ngspice decks run side by side, each in a folder of its own
+
+namespace eval pool {
+    variable waiting {}
+    variable running 0
+    variable results {}
+    variable total 0
+    variable announce 0
+    variable wake 0
+}
+
+proc pool::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc pool::write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc pool::start {name folder deck} {
+    variable running
+    file delete -force $folder
+    file mkdir $folder
+    write [file join $folder deck.sp] $deck
+
+    # The kit's fets need the hsa mode to find their bins, and ngspice runs
+    # them on two threads unless told otherwise.
+    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+    # Run ngspice line-buffered, because otherwise a message on stderr can land
+    # in the middle of a printed number.
+    set log [open [file join $folder run.log] w]
+    set command [list env --chdir=$folder SPICE_USERINIT_DIR=$folder stdbuf -oL ngspice -b deck.sp]
+    set pipe [open |[concat $command {</dev/null 2>@1}] r]
+    fconfigure $pipe -translation binary
+    fconfigure $log -translation binary
+    fcopy $pipe $log -command [list pool::finish $name $folder $pipe $log]
+    incr running
+}
+
+proc pool::finish {name folder pipe log bytes {problem {}}} {
+    variable running
+    variable results
+    variable total
+    variable announce
+    variable wake
+    set written [expr {![catch {close $log}]}]
+    fconfigure $pipe -blocking 1
+    set nonzero [catch {close $pipe}]
+    incr running -1
+
+    set path [file join $folder run.log]
+    set text ""
+    set status failed
+    if {[file isfile $path] && ![catch {open $path r} channel]} {
+        set text [read $channel]
+        close $channel
+        if {$written && !$nonzero && $problem eq "" && ![failed $text]} {
+            set status ok
+        }
+    }
+    dict set results $name [dict create status $status log $text folder $folder]
+    if {$announce} {
+        puts "done $name ([dict size $results] of $total)"
+        flush stdout
+    }
+    set wake 1
+}
+
+# A line that starts with error or fatal, but not a printed value so named
+proc pool::failed {text} {
+    return [regexp -line -nocase {^[ \t]*(error|fatal)\M(?![ \t]*=)} $text]
+}
+
+proc pool::run {jobs {workers {}} {progress 0}} {
+    variable waiting
+    variable running
+    variable results
+    variable total
+    variable announce
+    if {$running} {
+        error "pool::run is already running"
+    }
+    if {$workers eq ""} {
+        set workers [cores]
+    }
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "workers must be a whole number of 1 or more, not $workers"
+    }
+
+    # Jobs
+    set names {}
+    set folders {}
+    set waiting {}
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            error "a job is {name folder deck}, not: [string range $job 0 200]"
+        }
+        lassign $job name folder deck
+        if {$name in $names} {
+            error "job $name given twice"
+        }
+        if {$folder eq ""} {
+            error "job $name has no folder"
+        }
+        set folder [file normalize $folder]
+        if {$folder in $folders} {
+            error "job $name shares its folder $folder with another job"
+        }
+
+        # Each folder is emptied before its run, so one that holds the working
+        # folder is refused rather than deleted.
+        set parts [file split $folder]
+        if {[lrange [file split [file normalize [pwd]]] 0 [llength $parts]-1] eq $parts} {
+            error "job $name would empty $folder, which holds the working folder"
+        }
+        lappend names $name
+        lappend folders $folder
+        lappend waiting [list $name $folder $deck]
+    }
+
+    # Runs
+    set announce [expr {!!$progress}]
+    set results {}
+    set total [llength $waiting]
+    while {[llength $waiting] || $running} {
+        while {[llength $waiting] && $running < $workers} {
+            set waiting [lassign $waiting job]
+            start {*}$job
+        }
+        vwait ::pool::wake
+    }
+    return $results
+}
+
+proc pool::values {log} {
+    set values {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc pool::require {results} {
+    set report {}
+    dict for {name result} $results {
+        if {[dict get $result status] eq "ok"} {
+            continue
+        }
+        set lines [split [string trimright [dict get $result log]] \n]
+        lappend report "$name failed, in [dict get $result folder]:"
+        foreach line [lrange $lines end-4 end] {
+            lappend report "    $line"
+        }
+    }
+    if {[llength $report]} {
+        error [join $report \n]
+    }
+    return $results
+}

@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 7

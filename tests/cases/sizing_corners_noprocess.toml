@@ -1,0 +1,12 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "slow"
+vdd = 1.62
+temp = 85
