@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl
 
-.PHONY: all prims signoff test clean
+.PHONY: all prims signoff sizing test clean
 
 all: prims signoff
 
@@ -27,8 +27,15 @@ prims: $(addprefix build/prims/,$(addsuffix .gds,$(PRIM_CELLS)))
 signoff: prims
 	signoff run signoff/prims.toml
 
+# The whole sizing study, outside CI; it writes sizing/pick.tcl
+sizing:
+	tclsh sizing/study.tcl build/sizing
+
 test: prims
 	tclsh tests/run.tcl
+	tclsh tests/sizing_infra.tcl
+	tclsh tests/sizing_transient.tcl
+	tclsh tests/sizing_study.tcl
 	signoff run signoff/prims.toml
 
 clean:

@@ -14,7 +14,9 @@ Two commands do everything, from the project's root:
 | `make` | the main job: builds every primitive variant and runs the sign-off |
 | `make test` | builds what is missing, runs the project's tests and the sign-off runs |
 
-`make prims` builds the primitives alone and `make clean` removes `build/`. CI runs
+`make prims` builds the primitives alone and `make clean` removes `build/`. `make sizing`
+runs the driver's sizing study (a few minutes on eight cores, outside CI) and rewrites
+`sizing/pick.tcl`. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -29,7 +31,8 @@ tcl, KLayout) and checks that the others are present:
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, the specification) |
 | Magic | drawing the layouts and writing mag, GDS and LEF |
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
-| tclsh 8.6, GNU make | the generators, the netlister and the tests |
+| tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
+| gnuplot | the sizing study's plots (`make sizing` only) |
 
 `signoff run signoff/prims.toml` judges the primitives. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
@@ -42,8 +45,9 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
 | `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister |
 | `benches/` | the ngspice decks that `signoff` runs |
+| `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
-| `tests/` | the project's tests (`run.tcl`) and their inputs in `tests/cases/` |
+| `tests/` | the project's tests (`run.tcl` and `sizing_*.tcl`) and their inputs in `tests/cases/` |
 | `doc/` | short reports, the CI time budget and the design-review table |
 
 Each variant `V` of a primitive `P` becomes the cell `P_V`. `make prims` writes its
