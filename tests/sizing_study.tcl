@@ -196,6 +196,34 @@ case corner_against_signoff {
     expect {abs($ours - $theirs) <= 0.2} "study $ours dB, signoff $theirs dB"
 }
 
+# The study's layout allowance against extraction: inverter A of the inv_cc
+# default drawn with the allowance's gain devices, in the inverter bench at tt,
+# against the same bench on signoff's extraction of the cell
+
+case allowance_against_extraction {
+    set corner {}
+    foreach entry [corners::read signoff/prims.limits.toml] {
+        if {[dict get $entry name] eq "tt"} {
+            set corner $entry
+        }
+    }
+    set deck [join [list "* allowance check" [corners::header $corner 27 1.8] \
+        ".include [file normalize sizing/candidates.spice]" \
+        "Vdd vdd 0 {vdd}" "Vs s 0 dc 0 ac 1" "Cc s in 1u" "Rf out in 10k" \
+        "Xmn out in 0 0 gain_nfet w=40" "Xmp out in vdd vdd gain_pfet w=80" \
+        "Cwire out 0 {c_wire * 120}" "Cl out 0 0.25p" \
+        ".control" "ac lin 1 1.4g 1.4g" "let gain_db = db(v(out) / v(in))" "print gain_db" \
+        ".endc" ".end"] \n]
+    set results [pool::require [pool::run [list [list allowance build/tests/sizing/allowance $deck]] 1]]
+    set ours [dict get [pool::values [dict get $results allowance log]] gain_db]
+
+    set status [catch {exec signoff sim signoff/prims.toml inverter --corner tt 2>@1} output]
+    expect {!$status} "signoff sim failed: $output"
+    expect {[regexp {inverter tt: gain_db=([-0-9.e+]+)} $output -> extracted]} "no gain_db from signoff: $output"
+    expect {abs($ours - $extracted) <= 0.5} "allowance $ours dB, extracted $extracted dB"
+    puts "      allowance [format %.2f $ours] dB, extracted [format %.2f $extracted] dB"
+}
+
 # One point's gain against the hand formula from its operating point:
 # (gmn + gmp) / abs(gdsn + gdsp + 1/Rf + j w Cout), with Cout the load, the
 # wiring allowance, and both fets' drain junction and gate-drain overlap. Each
