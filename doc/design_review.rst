@@ -45,8 +45,15 @@ the architecture gets the same review and adds its findings here as new rows.
        on (the failure seen in the thesis) settles in zero time.
      - The enable bench prints no figure unless the final gain meets the gain row.
        The sizing study predicts ``weak_switch``, and a predicted miss is listed.
-     - open: an enable bench case with the switch gate tied low, which must print no
-       figure (Specification)
+     - Partly covered. The start-up deck of the sizing study
+       (``sizing/transient.tcl``) prints no figure when the final gain is under
+       7 dB, which ``tests/sizing_transient.tcl`` checks on a stand-in of 6 dB.
+       On the sizing pick, ``weak_switch`` gives a final gain of 6.77 and 6.47 dB
+       at ss and ``ss_rc_high``, so no figure is printed and the row fails
+       (``doc/sizing.md``).
+
+       open: the driver's enable bench case with the switch gate tied low, which
+       must print no figure (Specification)
    * - DR4
      - high
      - ``halved_nfet`` may pass ``spec:gain``. With the mirror bias the stage
@@ -55,7 +62,10 @@ the architecture gets the same review and adds its findings here as new rows.
      - The sizing study computes the gain with a halved nfet at every point. If no
        row catches it, its gain entry is listed as a miss and the LVS entry still
        gates. The design is not weakened to catch it.
-     - open: the fault table of the sizing study (Sizing study)
+     - Covered by the fault table of the sizing study (``doc/sizing.md``). On the
+       pick, ``halved_nfet`` gives a worst gain of 8.39 dB, above the 7 dB row, so
+       ``spec:gain`` cannot catch it. The miss is listed in ``signoff/pending``,
+       and the fault's LVS entry will gate when the driver exists.
    * - DR5
      - high
      - Nothing holds the finger count against the generated netlist. A netlister
@@ -81,8 +91,10 @@ the architecture gets the same review and adds its findings here as new rows.
        passives.
      - The study and the runner build every corner from the kit's continuous
        parameter files, as signoff does, and take the corner list from the lock.
-     - open: one corner simulated both ways and compared with the signoff figure
-       (Sizing study)
+     - Covered. The sizing study reads the corners of
+       ``signoff/txdriver.limits.toml`` and builds each from the kit's continuous
+       files as signoff does. The test ``corner_against_signoff`` runs the inverter
+       bench at ``ss_rc_high`` both ways and allows 0.2 dB; both give 11.397 dB.
    * - DR8
      - medium
      - No step runs the shortest benches at the crossings of the ranges, for
@@ -109,7 +121,9 @@ the architecture gets the same review and adds its findings here as new rows.
        model loading each and cannot fit in three hours.
      - One ngspice process runs each PVT point with all candidates side by side.
        Transients and Monte Carlo run on the finalists only.
-     - open: the run time in the sizing study's report (Sizing study)
+     - Covered. The study runs one deck per PVT point with all 164 candidates side
+       by side, 63 decks in all, and transients for four finalists only. The whole
+       of ``make sizing`` took 2 min 38 s on eight cores (``doc/sizing.md``).
    * - DR11
      - medium
      - Transients keep every vector. A 1 us enable run on an extracted netlist takes
@@ -124,7 +138,9 @@ the architecture gets the same review and adds its findings here as new rows.
        100 k and about 1 pF the time constant is about 110 ns.
      - The bias resistor stays near 10 k or below. The pick checks
        ``enable_settle`` at ss and ``ss_rc_high``, 1.62 V and -40 C.
-     - open: the enable figure of the sizing pick (Sizing study)
+     - Covered. The pick keeps 10 k feedback and 12.5 k bias resistors with 1 pF
+       coupling capacitors, and its start-up figure is 75.0 ns at worst over ss
+       and ``ss_rc_high``, 1.62 V, -40 C (``doc/sizing.md``).
    * - DR13
      - medium
      - No run varies Rref. The locked corners had typical passives and the kit's
@@ -168,7 +184,7 @@ the architecture gets the same review and adds its findings here as new rows.
        generators draw their gates with ``draw::gate_strap``. At tt the nfet went
        from 209.4 to 27.9 ohm and the pfet from 225.6 to 44.0 ohm
        (``doc/pd_switch.md``), and the ``inv_cc`` default loses 1.6 dB from
-       schematic to extraction (``doc/inv_cc.md``).
-
-       open: the layout allowance of the sizing study, checked against the
-       extracted ``inv_cc`` at tt (Layout of the gain devices)
+       schematic to extraction (``doc/inv_cc.md``). The sizing study's layout
+       allowance gives 13.73 dB for inverter A of the ``inv_cc`` default at tt,
+       against 13.78 dB extracted, which the test
+       ``allowance_against_extraction`` holds to 0.5 dB.

@@ -10,7 +10,8 @@ temperature of the gain row.
 
 Every figure here comes from `make sizing` at commit `90a1c93` (2026-12-22), which ran
 in 2 min 38 s on eight cores and wrote its tables and plots into `build/sizing/`. The
-pick is written to `sizing/pick.tcl`.
+pick is written to `sizing/pick.tcl`, and the two plots here are copies of the PNG files
+that the same run drew with gnuplot.
 
 ## Method
 
