@@ -1,23 +1,11 @@
 # The project's own tests, run by `make test` from the project's root.
 # A case in the misses list is still run and printed, but does not fail the run.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 source prims/params.tcl
 source prims/netlist.tcl
 
-set cases {}
 set misses {}
-
-proc case {name body} {
-    lappend ::cases $name $body
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
 
 # Run prims/build.tcl with extra environment settings (NAME=VALUE), returning
 # {exit-code output}
@@ -351,33 +339,4 @@ case signoff_lists_every_variant {
     expect {[lsort $listed] eq [lsort $variants]} "listed: [lsort $listed], variants: [lsort $variants]"
 }
 
-# Run every case
-
-set passed 0
-set failed 0
-set missed 0
-foreach {name body} $cases {
-    set status [catch {apply [list {} $body]} message]
-    if {$name in $misses} {
-        if {$status} {
-            puts "MISS  $name (listed): $message"
-            incr missed
-        } else {
-            puts "FAIL  $name: listed as a miss but passes, so take it off the list"
-            incr failed
-        }
-        continue
-    }
-    if {$status} {
-        puts "FAIL  $name: $message"
-        incr failed
-    } else {
-        puts "PASS  $name"
-        incr passed
-    }
-}
-if {$missed} {
-    puts "$missed listed misses"
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+run_cases $misses

@@ -1,31 +1,9 @@
 # Tests of the sizing study's corners, run pool and tables, run from the project's root.
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 source sizing/corners.tcl
 source sizing/pool.tcl
 source sizing/table.tcl
-
-set cases {}
-
-proc case {name body} {
-    lappend ::cases $name $body
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-# A script that must fail with a message holding every one of the words
-proc refused {script words} {
-    set status [catch {uplevel 1 $script} message]
-    expect {$status == 1} "succeeded: $script"
-    foreach word $words {
-        expect {[string first $word $message] >= 0} "message does not name '$word': $message"
-    }
-}
 
 proc scratch {name} {
     set folder [file join build tests $name]
@@ -87,7 +65,7 @@ case corners_prims_file {
 }
 
 case corners_missing_file {
-    refused {corners::read tests/cases/sizing_corners_absent.toml} {tests/cases/sizing_corners_absent.toml "not found"}
+    fails {corners::read tests/cases/sizing_corners_absent.toml} {tests/cases/sizing_corners_absent.toml "not found"}
 }
 
 foreach {name file words} {
@@ -100,7 +78,7 @@ foreach {name file words} {
     half_passives   halfrc    {:1: ss_r_high}
 } {
     set path tests/cases/sizing_corners_$file.toml
-    case corners_$name [list refused [list corners::read $path] [list $path {*}$words]]
+    case corners_$name [list fails [list corners::read $path] [list $path {*}$words]]
 }
 
 set ss_rc_high {
@@ -157,12 +135,12 @@ case corners_header_tt {
 
 case corners_header_no_kit {
     set corner [lindex [corners::read signoff/prims.limits.toml] 0]
-    refused {with_env {PDK nokit} {corners::header $corner 27 1.8}} {nokit}
+    fails {with_env {PDK nokit} {corners::header $corner 27 1.8}} {nokit}
 }
 
 case corners_header_no_root {
     set corner [lindex [corners::read signoff/prims.limits.toml] 0]
-    refused {with_env {PDK sky130A PDK_ROOT {}} {corners::header $corner 27 1.8}} {PDK_ROOT}
+    fails {with_env {PDK sky130A PDK_ROOT {}} {corners::header $corner 27 1.8}} {PDK_ROOT}
 }
 
 # Pool
@@ -198,7 +176,7 @@ case pool_syntax_error {
     set results [pool::run $jobs 2]
     expect {[dict get $results good status] eq "ok"} "good: [dict get $results good log]"
     expect {[dict get $results broken status] eq "failed"} "broken: [dict get $results broken log]"
-    refused {pool::require $results} {broken}
+    fails {pool::require $results} {broken}
     set status [catch {pool::require $results} message]
     expect {[string first good $message] < 0} "names the good run: $message"
 }
@@ -208,7 +186,7 @@ case pool_error_line {
     set deck "error\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"Error: something\"\n.endc\n.end\n"
     set results [pool::run [list [list loud [file join $folder loud] $deck]] 2]
     expect {[dict get $results loud status] eq "failed"} "loud: [dict get $results loud log]"
-    refused {pool::require $results} {loud {Error: something}}
+    fails {pool::require $results} {loud {Error: something}}
 }
 
 # Each run counts the runs in progress when it starts; with two workers the
@@ -232,7 +210,7 @@ case pool_workers_bound {
 }
 
 case pool_working_folder {
-    refused {pool::run [list [list here . [divider 2]]] 2} {here}
+    fails {pool::run [list [list here . [divider 2]]] 2} {here}
 }
 
 case pool_values {
@@ -258,7 +236,7 @@ case table_round_trip {
 
 case table_write_missing_column {
     set path [file join [scratch sizing_table_write] short.csv]
-    refused {table::write $path {corner width} {{corner tt width 1} {corner ss}}} [list $path width]
+    fails {table::write $path {corner width} {{corner tt width 1} {corner ss}}} [list $path width]
 }
 
 foreach {name text words} {
@@ -270,40 +248,25 @@ foreach {name text words} {
     case table_$name [list apply {{name text words} {
         set path [file join [scratch sizing_table_$name] $name.csv]
         write $path $text
-        refused {table::read $path} [list $path {*}$words]
+        fails {table::read $path} [list $path {*}$words]
     }} $name $text $words]
 }
 
 case table_missing_file {
-    refused {table::read build/tests/sizing_table_absent.csv} {build/tests/sizing_table_absent.csv "not found"}
+    fails {table::read build/tests/sizing_table_absent.csv} {build/tests/sizing_table_absent.csv "not found"}
 }
 
 case table_required_column {
     set path [file join [scratch sizing_table_required] required.csv]
     write $path "corner,width\ntt,1\n"
-    refused {table::read $path {corner gain_db}} [list $path :1: gain_db]
+    fails {table::read $path {corner gain_db}} [list $path :1: gain_db]
 }
 
 case table_not_a_number {
     foreach value {abc nan inf -Inf 1e400 0x10 ""} {
-        refused {table::number sweep.csv 4 gain_db $value} [list sweep.csv :4: gain_db]
+        fails {table::number sweep.csv 4 gain_db $value} [list sweep.csv :4: gain_db]
     }
     expect {[table::number sweep.csv 4 gain_db 12] == 12.0} "12 is a number"
 }
 
-# Run every case
-
-set passed 0
-set failed 0
-foreach {name body} $cases {
-    set status [catch {apply [list {} $body]} message]
-    if {$status} {
-        puts "FAIL  $name: $message"
-        incr failed
-    } else {
-        puts "PASS  $name"
-        incr passed
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+run_cases

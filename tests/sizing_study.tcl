@@ -1,33 +1,12 @@
 # Tests of the sizing study's picker, its corners and its short sweep, run by
 # `make test`
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 foreach part {corners pool table picker} {
     source sizing/$part.tcl
 }
 source prims/params.tcl
 source prims/netlist.tcl
-
-set cases {}
-
-proc case {name body} {
-    lappend ::cases $name $body
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
-
-proc fails {script words} {
-    set status [catch {uplevel 1 $script} message]
-    expect {$status} "no error from: $script"
-    foreach word $words {
-        expect {[string first $word $message] >= 0} "message does not name '$word': $message"
-    }
-}
 
 # A sweep row at a corner; the typical point is tt, 27 C, 1.8 V
 proc row {candidate corner temp vdd gain idd} {
@@ -278,18 +257,4 @@ case gain_by_hand {
     puts "      gain by hand [format %.2f $hand] dB, simulated [format %.2f $gain_db] dB"
 }
 
-# Run every case
-
-set passed 0
-set failed 0
-foreach {name body} $cases {
-    if {[catch {apply [list {} $body]} message]} {
-        puts "FAIL  $name: $message"
-        incr failed
-    } else {
-        puts "PASS  $name"
-        incr passed
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+run_cases

@@ -1,31 +1,12 @@
 # The start-up and compression decks on behavioural stand-ins with known answers
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
+source [file join [file dirname [info script]] harness.tcl]
 source sizing/pool.tcl
 source sizing/transient.tcl
 
 set folder [file join $root build tests sizing_transient]
 set standins [file join $root tests cases sizing_transient_standins.spice]
 set header ".temp 27\n.param vdd=1.8"
-set passed 0
-set failed 0
-
-proc check {name body} {
-    if {[catch {uplevel 1 $body} message]} {
-        puts "FAIL $name: $message"
-        incr ::failed
-    } else {
-        puts "PASS $name"
-        incr ::passed
-    }
-}
-
-proc expect {condition message} {
-    if {![uplevel 1 [list expr $condition]]} {
-        error $message
-    }
-}
 
 proc near {value expected tolerance what} {
     expect {abs($value - $expected) <= $tolerance} "$what is $value, expected $expected within $tolerance"
@@ -96,7 +77,7 @@ proc run_log {name} {
 
 # Start-up
 
-check enable_fast_rise {
+case enable_fast_rise {
     set figures [transient::enable_figures [run_log rise_fast]]
     near [dict get $figures vout_before_v] 1.8 0.001 vout_before_v
     near [dict get $figures final_gain_db] [expr {20 * log10(4)}] 0.1 final_gain_db
@@ -105,7 +86,7 @@ check enable_fast_rise {
     near [dict get $figures settle_ns] $expected [expr {0.03 * $expected}] settle_ns
 }
 
-check enable_slow_rise {
+case enable_slow_rise {
     set figures [transient::enable_figures [run_log rise_slow]]
     set expected [rise_settle_ns 30e-9 100e-12]
     near [dict get $figures settle_ns] $expected [expr {0.03 * $expected}] settle_ns
@@ -113,7 +94,7 @@ check enable_slow_rise {
     expect {$fast < [dict get $figures settle_ns]} "the faster rise settles at $fast ns, the slower at [dict get $figures settle_ns] ns"
 }
 
-check enable_low_gain_prints_no_settle {
+case enable_low_gain_prints_no_settle {
     set figures [transient::enable_figures [run_log rise_weak]]
     near [dict get $figures final_gain_db] [expr {20 * log10(2)}] 0.1 final_gain_db
     expect {[dict get $figures settle_valid] == 0} "settle_valid is [dict get $figures settle_valid]"
@@ -122,7 +103,7 @@ check enable_low_gain_prints_no_settle {
 
 # Compression
 
-check compression_tanh {
+case compression_tanh {
     set figures [transient::compression_figures [run_log tanh]]
     near [dict get $figures small_gain_db] [expr {20 * log10(4)}] 0.1 small_gain_db
     expect {[dict get $figures swing_valid] == 1} "swing_valid is [dict get $figures swing_valid]"
@@ -132,7 +113,7 @@ check compression_tanh {
     near [dict get $figures in_1db_v] $input [expr {0.03 * $input}] in_1db_v
 }
 
-check compression_linear_prints_no_swing {
+case compression_linear_prints_no_swing {
     set figures [transient::compression_figures [run_log linear]]
     near [dict get $figures small_gain_db] [expr {20 * log10(4)}] 0.1 small_gain_db
     expect {[dict get $figures swing_valid] == 0} "swing_valid is [dict get $figures swing_valid]"
@@ -141,30 +122,29 @@ check compression_linear_prints_no_swing {
 
 # Missing figures
 
-check enable_run_without_figures_fails {
+case enable_run_without_figures_fails {
     expect {[catch {transient::enable_figures [run_log enable_missing]}]} "enable_figures accepted a run that printed nothing"
 }
 
-check compression_run_without_figures_fails {
+case compression_run_without_figures_fails {
     expect {[catch {transient::compression_figures [run_log compression_missing]}]} "compression_figures accepted a run that printed nothing"
 }
 
-check settle_valid_without_settle_fails {
+case settle_valid_without_settle_fails {
     set text "vout_before_v = 1.8\nfinal_gain_db = 12\nsettle_valid = 1\n"
     expect {[catch {transient::enable_figures $text} message]} "enable_figures accepted settle_valid = 1 without settle_ns"
     expect {[string match *settle_ns* $message]} "message does not name settle_ns: $message"
 }
 
-check swing_valid_without_swing_fails {
+case swing_valid_without_swing_fails {
     set text "small_gain_db = 12\nswing_valid = 1\nin_1db_v = 0.1\n"
     expect {[catch {transient::compression_figures $text} message]} "compression_figures accepted swing_valid = 1 without swing_vpp"
     expect {[string match *swing_vpp* $message]} "message does not name swing_vpp: $message"
 }
 
-check error_line_fails {
+case error_line_fails {
     set text "small_gain_db = 12\nError: the transient ended early at amplitude 0.1\nswing_valid = 0\n"
     expect {[catch {transient::compression_figures $text}]} "compression_figures accepted a run that reported an error"
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+run_cases
