@@ -271,3 +271,30 @@ proc inv_cc::draw {values} {
     pin vss met1 [dict get $nrow body] ground
     pin vdd met1 [dict get $prow body] power
 }
+
+# Inverters A and B share the source pins. The dummy at each row end has its
+# gate and outer side on the row's source; its inner side is the end column,
+# which belongs to inverter A when both pair counts are odd.
+proc inv_cc::netlist {cell values} {
+    set length [netlist::number [dict get $values length]]
+    set pairs(a) [dict get $values pairs_a]
+    set pairs(b) [dict get $values pairs_b]
+    set end_net [expr {$pairs(a) % 2 && $pairs(b) % 2 ? "outa" : ""}]
+    set lines [list ".subckt $cell ina_n ina_p outa inb_n inb_p outb sn sp vss vdd"]
+    foreach {type row source body} {nfet n sn vss pfet p sp vdd} {
+        set width [dict get $values width_$row]
+        set model [netlist::fet_model $type]
+        set prefix [string toupper [string index $type 0]]
+        foreach side {a b} {
+            set fingers [expr {2 * $pairs($side)}]
+            set total [netlist::number [expr {$width * $fingers}]]
+            lappend lines "XM$prefix[string toupper $side] out$side in${side}_$row $source $body $model W=$total L=$length nf=$fingers"
+        }
+        set inner [expr {$end_net eq "" ? $source : $end_net}]
+        foreach index {1 2} {
+            lappend lines "XD$prefix$index $inner $source $source $body $model W=[netlist::number $width] L=$length nf=1"
+        }
+    }
+    lappend lines ".ends $cell"
+    return [join $lines \n]
+}

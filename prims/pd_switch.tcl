@@ -92,3 +92,12 @@ proc pd_switch::draw {values} {
     pin s met1 $source_bus
     pin b met1 [dict get $strip m1] [dict get {nfet ground pfet power} $type]
 }
+
+proc pd_switch::netlist {cell values} {
+    set fingers [dict get $values fingers]
+    set total [expr {[dict get $values width] * $fingers}]
+    return [join [list \
+        ".subckt $cell d g s b" \
+        "XM1 d g s b [netlist::fet_model [dict get $values type]] W=[netlist::number $total] L=[netlist::number [dict get $values length]] nf=$fingers" \
+        ".ends $cell"] \n]
+}

@@ -66,6 +66,14 @@ namespace eval rules {
         met4.4a     0.24
         LU.2        15.0
     }
+
+    # res_high_po resistors
+    array set table {
+    }
+
+    # MIM capacitors
+    array set table {
+    }
 }
 
 proc rule {name} {
