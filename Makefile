@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK
 
 PARAMS := $(sort $(wildcard params/*.tcl))
-PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl
+PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
 .PHONY: all prims signoff sizing test clean
 

@@ -168,10 +168,10 @@ case netlist_inv_cc {
 
 case inv_cc_order_common_centroid {
     namespace eval ::draw {}
-    source prims/inv_cc.tcl
+    source prims/row.tcl
     for {set pairs_a 1} {$pairs_a <= 16} {incr pairs_a} {
         for {set pairs_b 1} {$pairs_b <= 16} {incr pairs_b} {
-            set fingers [inv_cc::order $pairs_a $pairs_b]
+            set fingers [row::order $pairs_a $pairs_b]
             set where "$pairs_a and $pairs_b pairs: [join $fingers {}]"
             expect {[lsearch -all $fingers a] ne "" && [llength [lsearch -all $fingers a]] == 2 * $pairs_a} "A count, $where"
             expect {[llength [lsearch -all $fingers b]] == 2 * $pairs_b} "B count, $where"
