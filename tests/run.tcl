@@ -122,6 +122,26 @@ foreach {name variant words} {
 } {
     case inv_cc_$name [list refused tests/cases/inv_cc_$variant.tcl $variant $words]
 }
+foreach {name variant words} {
+    width_below_range      narrow    {width 0.41}
+    width_above_range      wide      {width 5.01}
+    length_below_range     short     {length 0.14}
+    length_above_range     long      {length 1.01}
+    unit_below_range       nounit    {unit "is 0"}
+    unit_above_range       manyunit  {unit 5}
+    ratio_below_range      noratio   {ratio "is 0"}
+    ratio_above_range      manyratio {ratio 17}
+    bus_below_range        thinbus   {bus 0.39}
+    bus_above_range        widebus   {bus 2.01}
+    ratio_not_whole        half      {ratio 2.5}
+    type_not_a_choice      xfet      {type xfet}
+    unknown_parameter      unknown   {units}
+} {
+    case mirror_$name [list refused tests/cases/mirror_$variant.tcl $variant $words]
+}
+case mirror_missing_kit {
+    refused tests/cases/mirror_kit.tcl kit {nokit} {PDK=nokit}
+}
 case inv_cc_missing_kit {
     refused tests/cases/inv_cc_kit.tcl kit {nokit} {PDK=nokit}
 }
@@ -159,6 +179,25 @@ case netlist_inv_cc {
         "XDP2 outa sp sp vdd sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1"
     } {
         expect {[string first $line $text] >= 0} "oddskew lacks '$line': $text"
+    }
+}
+
+case netlist_mirror {
+    set spec [params::read params/mirror.tcl]
+    set text [netlist::text $spec default]
+    foreach line {
+        "XREF ref g s b sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2"
+        "XOUT out g s b sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=8"
+        "XD1 s s s b sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1"
+    } {
+        expect {[string first $line $text] >= 0} "default lacks '$line': $text"
+    }
+    set text [netlist::text $spec nodd]
+    foreach line {
+        "XOUT out g s b sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=30"
+        "XD2 ref s s b sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1"
+    } {
+        expect {[string first $line $text] >= 0} "nodd lacks '$line': $text"
     }
 }
 
@@ -319,6 +358,41 @@ case inverter_gain_by_hand {
     set hand [expr {20 * log10($gm / hypot($conductance, $omega * $cout))}]
     expect {abs($hand - $simulated) <= 1.0} \
         "gain of A by hand [format %.2f $hand] dB, simulated [format %.2f $simulated] dB (gm $gm S, gds+1/Rf $conductance S, Cout $cout F)"
+}
+
+# The mirror bench on a stand-in that gives out 3.8 times the reference, and
+# on the default mirror's schematic against the error expected from the
+# output fet's own conductance and the drain voltages of the two fets
+
+case mirror_bench_on_stand_in {
+    set stand_in ".subckt mirror_default ref out g s b\nVsense s sense 0\nRref sense ref 1k\nFout s out Vsense 3.8\n.ends"
+    set output [bench_on benches/mirror.sp $stand_in ".param vdd=1.8"]
+    set value [printed $output ratio_error_pct]
+    expect {abs($value + 5.0) < 0.01} "ratio_error_pct is $value for a ratio of 3.8 against 4"
+}
+
+case mirror_error_by_hand {
+    set folder build/tests/mirror_error_by_hand
+    file mkdir $folder
+    set netlist [file normalize [netlist::write [params::read params/mirror.tcl] default $folder]]
+    set models [file join $::env(PDK_ROOT) $::env(PDK) libs.tech combined sky130.lib.spice]
+    set control {.control op}
+    foreach device {xref xout} {
+        foreach quantity {id gds vds} {
+            lappend control "let ${quantity}_$device = @m.xdut.$device.msky130_fd_pr__pfet_01v8\[$quantity\]" \
+                "print ${quantity}_$device"
+        }
+    }
+    lappend control .endc
+    set output [bench_on benches/mirror.sp ".include $netlist" ".lib $models tt\n.param vdd=1.8\n.temp 27" [join $control \n]]
+    set simulated [printed $output ratio_error_pct]
+    foreach name {id_xout gds_xout vds_xout vds_xref} {
+        set point($name) [printed $output $name]
+    }
+    set hand [expr {100 * $point(gds_xout) * ($point(vds_xout) - $point(vds_xref)) / $point(id_xout)}]
+    expect {abs($hand - $simulated) <= 1.5} \
+        "ratio error by hand [format %.2f $hand] %, simulated [format %.2f $simulated] %"
+    puts "      ratio error by hand [format %.2f $hand] %, simulated [format %.2f $simulated] %"
 }
 
 # The sign-off configuration lists exactly the variants of the parameter files

@@ -1,0 +1,4 @@
+# Test input for prims/build.tcl: unit just below its least value
+
+extends params/mirror.tcl
+variant nounit {unit 0}

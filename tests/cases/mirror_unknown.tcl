@@ -1,0 +1,4 @@
+# Test input for prims/build.tcl: a parameter name that mirror does not have
+
+extends params/mirror.tcl
+variant unknown {units 2}
