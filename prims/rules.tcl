@@ -69,10 +69,15 @@ namespace eval rules {
 
     # res_high_po resistors
     array set table {
+        poly.9          0.48
+        licon.1c+li.5   2.16
     }
 
     # MIM capacitors
     array set table {
+        capm.1      1.0
+        capm.3      0.14
+        capm.4      0.14
     }
 }
 
