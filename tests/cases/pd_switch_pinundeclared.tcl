@@ -1,4 +1,4 @@
-# Test input for prims/build.tcl: the body pin b is not declared, but the generator draws it
+# Test input for prims/build.tcl and prims/pin_check.py: the body pin b is not declared, but the generator draws it
 
 primitive pd_switch
 

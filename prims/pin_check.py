@@ -1,0 +1,207 @@
+#   $PYTHON_EXE prims/pin_check.py [--params FILE] [GDS...]
+
+import glob
+import os
+import subprocess
+import sys
+from collections import namedtuple
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS_TOOL = os.path.join(ROOT, "prims", "params.tcl")
+
+METALS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
+METAL_NAMES = {number: name for name, number in METALS.items()}
+LABEL = 5
+PIN = 16
+
+# The parameter file is read by the project's own reader, so that its
+# checks and its 'extends' work here as in the build
+DECLARATIONS = r"""
+source $env(PIN_CHECK_TOOL)
+if {[catch {params::read $env(PIN_CHECK_PARAMS)} spec]} {
+    puts stderr $spec
+    exit 1
+}
+puts [dict get $spec primitive]
+puts [dict keys [dict get $spec variants]]
+foreach {name layer} [dict get $spec pins] {
+    puts "$name $layer"
+}
+"""
+
+
+Label = namedtuple("Label", "name layer datatype position")
+
+
+class CheckError(Exception):
+    pass
+
+
+parameter_files = {}
+
+
+def declarations(params):
+    if params in parameter_files:
+        return parameter_files[params]
+    if not os.path.exists(params):
+        raise CheckError(f"no parameter file {params}")
+    environment = dict(os.environ, PIN_CHECK_TOOL=PARAMS_TOOL, PIN_CHECK_PARAMS=params)
+    try:
+        run = subprocess.run(["tclsh"], input=DECLARATIONS, env=environment,
+                             capture_output=True, text=True)
+    except OSError as error:
+        raise CheckError(f"cannot run tclsh: {error}")
+    if run.returncode != 0:
+        raise CheckError(run.stderr.strip() or f"tclsh failed on {params}")
+    lines = run.stdout.splitlines()
+    if len(lines) < 2 or any(len(line.split()) != 2 for line in lines[2:]):
+        raise CheckError(f"cannot read the pins of {params}: {run.stdout.strip()}")
+    primitive = lines[0].strip()
+    variants = lines[1].split()
+    pins = dict(line.split() for line in lines[2:])
+    parameter_files[params] = (primitive, variants, pins)
+    return parameter_files[params]
+
+
+def describe(layer, datatype):
+    where = f"{layer}/{datatype}"
+    if layer in METAL_NAMES:
+        return f"{METAL_NAMES[layer]} ({where})"
+    return where
+
+
+def read_layout(cell, gds):
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {gds}: {error}")
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"{gds} has no cell {cell}")
+
+    labels = []
+    pin_shapes = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_text() and shape.text_string:
+                position = iterator.trans() * shape.text_pos
+                labels.append(Label(shape.text_string, info.layer, info.datatype, position))
+            iterator.next()
+        if info.layer in METAL_NAMES and info.datatype == PIN:
+            region = db.Region(top.begin_shapes_rec(index))
+            region.merge()
+            pin_shapes[info.layer] = region
+    return layout.dbu, labels, pin_shapes
+
+
+def on_layer(label, number):
+    return label.layer == number and label.datatype in (LABEL, PIN)
+
+
+def under(region, point):
+    if region is None:
+        return False
+    return any(polygon.inside(point) for polygon in region.each())
+
+
+def check(cell, gds, params):
+    primitive, variants, pins = declarations(params)
+    if not any(cell == f"{primitive}_{variant}" for variant in variants):
+        raise CheckError(f"{cell} is no variant of {primitive} in {params}")
+    if not os.path.exists(gds):
+        raise CheckError(f"no GDS {gds}, so pins {' '.join(pins)} are unchecked")
+    dbu, labels, pin_shapes = read_layout(cell, gds)
+    problems = []
+
+    # declared pins
+    for name, layer in pins.items():
+        number = METALS[layer]
+        own = [label for label in labels if label.name == name]
+        placed = [label for label in own if on_layer(label, number)]
+        elsewhere = sorted({describe(label.layer, label.datatype) for label in own if not on_layer(label, number)})
+        if elsewhere:
+            problems.append(f"pin {name}: label on {' and '.join(elsewhere)}, declared on {layer}")
+        elif not placed:
+            problems.append(f"pin {name}: no label, declared on {layer}")
+        if any(not under(pin_shapes.get(number), label.position) for label in placed):
+            problems.append(f"pin {name}: label on {layer} without a pin shape ({number}/{PIN}) under it")
+
+    # pins that the declaration lacks
+    undeclared = {}
+    for label in labels:
+        if label.name not in pins and label.datatype in (LABEL, PIN):
+            undeclared.setdefault(label.name, set()).add(describe(label.layer, label.datatype))
+    for name in sorted(undeclared):
+        problems.append(f"pin {name}: label on {' and '.join(sorted(undeclared[name]))}, not declared")
+    for number, region in sorted(pin_shapes.items()):
+        for polygon in region.each():
+            if not any(on_layer(label, number) and polygon.inside(label.position) for label in labels):
+                centre = polygon.bbox().center()
+                problems.append(f"pin shape on {describe(number, PIN)} at {centre.x * dbu:g}, {centre.y * dbu:g} um has no label")
+    return problems
+
+
+def default_cells():
+    files = sorted(glob.glob(os.path.join(ROOT, "params", "*.tcl")))
+    cells = {}
+    if files:
+        run = subprocess.run(["tclsh", PARAMS_TOOL, "cells", *files], capture_output=True, text=True)
+        if run.returncode != 0:
+            raise CheckError(run.stderr.strip())
+        for line in run.stdout.splitlines():
+            cell = line.split()[0]
+            cells[cell] = os.path.join(ROOT, "build", "prims", f"{cell}.gds")
+    for gds in glob.glob(os.path.join(ROOT, "build", "prims", "*.gds")):
+        cells.setdefault(os.path.splitext(os.path.basename(gds))[0], gds)
+    return sorted(cells.items())
+
+
+def params_of(cell):
+    primitive = cell.rsplit("_", 1)[0]
+    return os.path.join(ROOT, "params", f"{primitive}.tcl")
+
+
+def main(arguments):
+    params = None
+    if arguments[:1] == ["--params"]:
+        if len(arguments) < 3:
+            sys.exit("usage: pin_check.py [--params FILE] [GDS...]")
+        params = arguments[1]
+        arguments = arguments[2:]
+    if any(argument.startswith("-") for argument in arguments):
+        sys.exit("usage: pin_check.py [--params FILE] [GDS...]")
+
+    if arguments:
+        cells = [(os.path.splitext(os.path.basename(gds))[0], gds) for gds in arguments]
+    else:
+        try:
+            cells = default_cells()
+        except CheckError as error:
+            print(f"FAIL {error}")
+            return 1
+        if not cells:
+            print("FAIL no cells in build/prims")
+            return 1
+
+    failed = 0
+    for cell, gds in cells:
+        try:
+            problems = check(cell, gds, params or params_of(cell))
+        except CheckError as error:
+            problems = [str(error)]
+        if problems:
+            print(f"FAIL {cell}: {'; '.join(problems)}")
+            failed += 1
+        else:
+            print(f"PASS {cell}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

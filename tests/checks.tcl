@@ -1,0 +1,219 @@
+# Tests of the finger check and the pin check, run from anywhere with tclsh
+
+source [file join [file dirname [info script]] harness.tcl]
+source prims/params.tcl
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+
+# Run a command, returning {exit-code output}
+proc run_check {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
+    set code 0
+    if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
+        set code 1
+        set details [dict get $options -errorcode]
+        if {[lindex $details 0] eq "CHILDSTATUS"} {
+            set code [lindex $details 2]
+        }
+    }
+    return [list $code $output]
+}
+
+proc finger_check {args} {
+    return [run_check [info nameofexecutable] prims/finger_check.tcl {*}$args]
+}
+
+proc pin_check {args} {
+    return [run_check $::python prims/pin_check.py {*}$args]
+}
+
+# Every variant of every parameter file, as make builds them
+proc variants {} {
+    set cells {}
+    foreach file [lsort [glob params/*.tcl]] {
+        set spec [params::read $file]
+        foreach variant [dict keys [dict get $spec variants]] {
+            lappend cells [params::cell_name $spec $variant]
+        }
+    }
+    return $cells
+}
+
+# A fresh folder for one case's broken copies
+proc scratch {name} {
+    set folder [file join build tests checks $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Copy the views given of a built cell into a case's folder. Each edit is a
+# regsub pattern and replacement on the netlist, and must change it.
+proc copy_cell {name cell views {edits {}}} {
+    set folder [scratch $name]
+    foreach view $views {
+        file copy build/prims/$cell.$view $folder
+    }
+    if {[llength $edits]} {
+        set path [file join $folder $cell.spice]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach {pattern replacement} $edits {
+            expect {[regsub -line -all $pattern $text $replacement text] > 0} "'$pattern' is not in $cell.spice"
+        }
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return [file join $folder $cell]
+}
+
+proc failed {result cell words} {
+    lassign $result code output
+    expect {$code == 1} "exit code $code, not 1: $output"
+    expect {[regexp -line "^FAIL $cell: (.*)$" $output -> message]} "no FAIL line for $cell: $output"
+    foreach word $words {
+        expect {[string first $word $message] >= 0} "message does not name '$word': $output"
+    }
+}
+
+proc passed_every_cell {result} {
+    lassign $result code output
+    expect {$code == 0} "exit code $code: $output"
+    foreach cell [variants] {
+        expect {[regexp -line "^PASS $cell$" $output]} "no PASS line for $cell: $output"
+    }
+    expect {![regexp -line {^FAIL} $output]} "a cell fails: $output"
+}
+
+# Finger check
+
+case finger_every_cell {
+    passed_every_cell [finger_check]
+}
+
+case finger_nf_halved_at_equal_width {
+    set path [copy_cell nf_halved pd_switch_default {mag spice} {{ nf=8$} { nf=4}}]
+    failed [finger_check $path] pd_switch_default {"device XM1: nf 4 in the netlist, 8 fingers in the layout"}
+}
+
+case finger_nf_halved_in_one_of_several {
+    set path [copy_cell nf_halved_inv_cc inv_cc_default {mag spice} {{^(XMNA .*) nf=20$} {\1 nf=10}}]
+    set result [finger_check $path]
+    failed $result inv_cc_default {"device XMNA: nf 10 in the netlist, 20 fingers in the layout"}
+    expect {[string first XMNB [lindex $result 1]] < 0} "names XMNB, which is unchanged: $result"
+}
+
+case finger_width_per_finger {
+    set path [copy_cell finger_width pd_switch_default {mag spice} {{ W=16 } { W=20 }}]
+    failed [finger_check $path] pd_switch_default {"device XM1: finger width 2.5 in the netlist, 2 in the layout"}
+}
+
+case finger_missing_netlist {
+    set path [copy_cell no_netlist pd_switch_default {mag}]
+    failed [finger_check $path] pd_switch_default {"no netlist"}
+}
+
+case finger_missing_layout {
+    set path [copy_cell no_layout pd_switch_default {spice}]
+    failed [finger_check $path] pd_switch_default {"no layout"}
+}
+
+case finger_garbled_value {
+    set path [copy_cell garbled_value pd_switch_default {mag spice} {{ W=16 } { W=sixteen }}]
+    failed [finger_check $path] pd_switch_default {"garbled device line" "W=sixteen" "line 3"}
+}
+
+case finger_garbled_line {
+    set path [copy_cell garbled_line pd_switch_default {mag spice} {{^(XM1 \S+ \S+) .*$} {\1}}]
+    failed [finger_check $path] pd_switch_default {"garbled device line" "line 3"}
+}
+
+case finger_netlist_without_ends {
+    set path [copy_cell no_ends pd_switch_default {mag spice} {{^\.ends.*$} {}}]
+    failed [finger_check $path] pd_switch_default {".ends"}
+}
+
+case finger_device_only_in_netlist {
+    set path [copy_cell extra_device pd_switch_default {mag spice} \
+        {{^(XM1 .*)$} "\\1\nXM2 d s s b sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1"}]
+    failed [finger_check $path] pd_switch_default {"device XM2: nf 1 in the netlist, no fingers in the layout"}
+}
+
+case finger_device_only_in_layout {
+    set path [copy_cell no_device pd_switch_default {mag spice} {{^XM1 .*$} {}}]
+    failed [finger_check $path] pd_switch_default {"8 devices of sky130_fd_pr__nfet_01v8 in the layout, none in the netlist"}
+}
+
+case finger_device_on_other_nets {
+    set path [copy_cell other_nets pd_switch_default {mag spice} {{^XM1 d g s b } {XM1 d s s b }}]
+    failed [finger_check $path] pd_switch_default {
+        "device XM1: nf 8 in the netlist, no fingers in the layout"
+        "8 fingers of sky130_fd_pr__nfet_01v8 on"
+        "in the layout, no device in the netlist"
+    }
+}
+
+case finger_devices_without_fingers_counted {
+    set path [copy_cell two_capacitors cap_mim_default {mag spice} {{^XC1 (.*)$} "XC1 \\1\nXC2 \\1"}]
+    failed [finger_check $path] cap_mim_default {"devices XC1, XC2: 2 of sky130_fd_pr__cap_mim_m3_1 in the netlist, 1 in the layout"}
+}
+
+case finger_layout_not_extracted {
+    set path [copy_cell garbled_layout pd_switch_default {spice}]
+    set channel [open $path.mag w]
+    puts $channel "magic\ntech sky130A\n<< garbled"
+    close $channel
+    failed [finger_check $path] pd_switch_default {"extraction failed"}
+}
+
+# Pin check
+
+case pin_every_cell {
+    passed_every_cell [pin_check]
+}
+
+case pin_moved_to_other_layer {
+    set folder [scratch pin_moved]
+    set path [file join $folder pd_switch_default.gds]
+    lassign [run_check $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g move met2] code output
+    expect {$code == 0} "could not move pin g: $output"
+    failed [pin_check $path] pd_switch_default {"pin g: label on met2 (69/5), declared on met1"}
+}
+
+case pin_without_pin_shape {
+    set folder [scratch pin_unpinned]
+    set path [file join $folder pd_switch_default.gds]
+    lassign [run_check $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g unpin] code output
+    expect {$code == 0} "could not remove the pin shape of g: $output"
+    failed [pin_check $path] pd_switch_default {"pin g: label on met1 without a pin shape (68/16)"}
+}
+
+case pin_declared_layer_absent {
+    failed [pin_check --params tests/cases/check_pd_switch_met4.tcl build/prims/pd_switch_default.gds] \
+        pd_switch_default {"pin g: label on met1 (68/5), declared on met4"}
+}
+
+case pin_not_declared {
+    failed [pin_check --params tests/cases/pd_switch_pinundeclared.tcl build/prims/pd_switch_default.gds] \
+        pd_switch_default {"pin b: label on met1 (68/5), not declared"}
+}
+
+case pin_missing_gds {
+    set folder [scratch pin_no_gds]
+    failed [pin_check [file join $folder pd_switch_default.gds]] pd_switch_default {"no GDS" "pins d g s b"}
+}
+
+case pin_missing_parameter_file {
+    failed [pin_check --params tests/cases/check_absent.tcl build/prims/pd_switch_default.gds] \
+        pd_switch_default {"no parameter file tests/cases/check_absent.tcl"}
+}
+
+case pin_garbled_parameter_file {
+    failed [pin_check --params tests/cases/pd_switch_garbled.tcl build/prims/pd_switch_default.gds] \
+        pd_switch_default {"garbled"}
+}
+
+run_cases
