@@ -33,6 +33,9 @@ sizing:
 
 test: prims
 	tclsh tests/run.tcl
+	tclsh tests/res_fb.tcl
+	tclsh tests/cap_mim.tcl
+	tclsh tests/checks.tcl
 	tclsh tests/sizing_infra.tcl
 	tclsh tests/sizing_transient.tcl
 	tclsh tests/sizing_study.tcl

@@ -1,5 +1,6 @@
-# Case runner shared by the test scripts. A case runs in its own scope; one
-# named in the misses list is still run and printed, but does not fail the run.
+# Case runner and helpers shared by the test scripts. A case runs in its own
+# scope; one named in the misses list is still run and printed, but does not
+# fail the run.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -23,6 +24,80 @@ proc fails {script words} {
     foreach word $words {
         expect {[string first $word $message] >= 0} "message does not name '$word': $message"
     }
+}
+
+# Builds and benches of the primitives
+
+# Run prims/build.tcl with extra environment settings (NAME=VALUE), returning
+# {exit-code output}
+proc build {file variant {folder build/prims} {settings {}}} {
+    set status [catch {exec env {*}$settings tclsh prims/build.tcl $file $variant $folder 2>@1} output options]
+    set code 0
+    if {$status} {
+        set code 1
+        set details [dict get $options -errorcode]
+        if {[lindex $details 0] eq "CHILDSTATUS"} {
+            set code [lindex $details 2]
+        }
+    }
+    return [list $code $output]
+}
+
+proc leftovers {cell} {
+    return [glob -nocomplain build/prims/$cell.* build/prims/.scratch-$cell]
+}
+
+# A bad parameter file must stop the build with a message naming the file and
+# the words given, and leave nothing of the cell behind. Each case file is
+# named after the cell that it would build, so its name must not be a real
+# variant's, whose views the case deletes first.
+proc refused {file variant words {settings {}}} {
+    set cell [file rootname [file tail $file]]
+    expect {[string match ?*_$variant $cell]} "$file is not named PRIMITIVE_$variant.tcl"
+    file mkdir build/prims
+    foreach stale [leftovers $cell] {
+        file delete -force $stale
+    }
+    lassign [build $file $variant build/prims $settings] code output
+    expect {$code != 0} "build of $cell succeeded"
+    foreach word [list $file {*}$words] {
+        expect {[string first $word $output] >= 0} "message does not name '$word': $output"
+    }
+    expect {[llength [leftovers $cell]] == 0} "left behind: [leftovers $cell]"
+}
+
+# Run a bench deck with the stand-in or cells, parameters and extra control
+# lines given, in a folder of the calling script's own
+proc bench_on {deck stand_in parameters {control {}}} {
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set end [string last "\n.end" $text]
+    expect {$end >= 0} "$deck has no .end line"
+    set script [file rootname [file tail $::argv0]]
+    set folder [file join build tests $script [file rootname [file tail $deck]]]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n$control\n.end"
+    close $channel
+
+    # Set one thread, because ngspice runs the kit's BSIM4 fets on two unless
+    # told otherwise. The kit's fets need the hsa mode to find their bins.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    set settings SPICE_USERINIT_DIR=[file normalize $folder]
+    set status [catch {exec env $settings ngspice -b $path 2>@1} output]
+    expect {!$status} "ngspice failed on $path: $output"
+    expect {![regexp -nocase -line {^\s*(error|fatal)} $output]} "ngspice reported an error on $path: $output"
+    return $output
+}
+
+proc printed {output name} {
+    expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
+    expect {[string is double -strict $value]} "$name is not a number: $value"
+    return $value
 }
 
 proc run_cases {{misses {}}} {

@@ -1,48 +1,10 @@
-# The project's own tests, run by `make test` from the project's root.
-# A case in the misses list is still run and printed, but does not fail the run.
+# Tests of the primitives' parameters, netlists and benches, run by `make test`
 
 source [file join [file dirname [info script]] harness.tcl]
 source prims/params.tcl
 source prims/netlist.tcl
 
 set misses {}
-
-# Run prims/build.tcl with extra environment settings (NAME=VALUE), returning
-# {exit-code output}
-proc build {file variant {settings {}}} {
-    set status [catch {exec env {*}$settings tclsh prims/build.tcl $file $variant build/prims 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set details [dict get $options -errorcode]
-        if {[lindex $details 0] eq "CHILDSTATUS"} {
-            set code [lindex $details 2]
-        }
-    }
-    return [list $code $output]
-}
-
-proc leftovers {cell} {
-    return [glob -nocomplain build/prims/$cell.* build/prims/.scratch-$cell]
-}
-
-# A bad parameter file must stop the build with a message naming the file and
-# the words given, and leave nothing of the cell behind. Each case file is
-# named after the cell that it would build.
-proc refused {file variant words {settings {}}} {
-    set cell [file rootname [file tail $file]]
-    expect {[string match ?*_$variant $cell]} "$file is not named PRIMITIVE_$variant.tcl"
-    file mkdir build/prims
-    foreach stale [leftovers $cell] {
-        file delete -force $stale
-    }
-    lassign [build $file $variant $settings] code output
-    expect {$code != 0} "build of $cell succeeded"
-    foreach word [list $file {*}$words] {
-        expect {[string first $word $output] >= 0} "message does not name '$word': $output"
-    }
-    expect {[llength [leftovers $cell]] == 0} "left behind: [leftovers $cell]"
-}
 
 # Bad parameters
 
@@ -233,37 +195,6 @@ case inv_cc_order_common_centroid {
 }
 
 # Benches, each run once on a stand-in cell whose answer is known
-
-proc bench_on {deck stand_in parameters {control {}}} {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set end [string last "\n.end" $text]
-    expect {$end >= 0} "$deck has no .end line"
-    set folder [file join build tests [file rootname [file tail $deck]]]
-    file mkdir $folder
-    set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n$control\n.end"
-    close $channel
-
-    # Set one thread, because ngspice runs the kit's BSIM4 fets on two unless
-    # told otherwise. The kit's fets need the hsa mode to find their bins.
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-    set settings SPICE_USERINIT_DIR=[file normalize $folder]
-    set status [catch {exec env $settings ngspice -b $path 2>@1} output]
-    expect {!$status} "ngspice failed on $path: $output"
-    expect {![regexp -nocase -line {^\s*(error|fatal)} $output]} "ngspice reported an error on $path: $output"
-    return $output
-}
-
-proc printed {output name} {
-    expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
-    expect {[string is double -strict $value]} "$name is not a number: $value"
-    return $value
-}
 
 case switch_bench_on_resistor {
     set stand_in ".subckt pd_switch_default d g s b\nR1 d s 47\nR2 g b 1meg\n.ends"
