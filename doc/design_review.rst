@@ -74,8 +74,13 @@ the architecture gets the same review and adds its findings here as new rows.
        parameter file, which is the same source as the layout.
      - The finger check compares the finger count in Magic's extraction with the
        generated SPICE, and for the driver also with the xschem netlist.
-     - open: a finger check case with nf halved at equal W, which must fail
-       (Primitives)
+     - Covered for the primitives. ``prims/finger_check.tcl`` extracts every
+       variant in Magic and compares each device's fingers and finger width with
+       the generated netlist. In ``tests/checks.tcl``, run by ``make test``, a copy
+       of ``pd_switch_default`` with nf=4 at W=16 fails naming XM1, and so does
+       ``inv_cc_default`` with nf halved on XMNA only.
+
+       open: the driver against its xschem netlist (Primitives)
    * - DR6
      - medium
      - The CACE datasheet holds its own copy of the limits and conditions. A
@@ -108,13 +113,14 @@ the architecture gets the same review and adds its findings here as new rows.
        Magic's latch-up rules, and a pfet body pin has no metal.
      - Every device primitive draws its own tap strip (p-tap beside nfets, n-tap
        beside pfets) and puts its body pin on metal.
-     - Covered for ``pd_switch`` and ``inv_cc``, which draw their tap strips and
-       have their body pins on metal 1. ``signoff run signoff/prims.toml``, run by
-       ``make test`` in CI, passes DRC (Magic's full rules and the kit's KLayout
-       deck) on all seven ``pd_switch`` and all five ``inv_cc`` variants.
+     - Covered for ``pd_switch``, ``inv_cc``, ``mirror`` and ``res_fb``, which
+       draw their tap strips and have their body pins on metal 1 (``cap_mim`` has
+       no diffusion). ``signoff run signoff/prims.toml``, run by ``make test`` in
+       CI, passes DRC (Magic's full rules and the kit's KLayout deck) on all 30
+       variants of the five primitives.
 
-       open for ``mirror``, ``res_fb``, ``cap_mim`` and the rings: signoff DRC on
-       each of their variants as they are added (Primitives)
+       open for the rings: signoff DRC on each of their variants as they are
+       added (Primitives)
    * - DR10
      - medium
      - With one deck per point the sizing study needs about 1,575 decks at 4.5 s of
