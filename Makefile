@@ -36,6 +36,7 @@ test: prims
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl
 	tclsh tests/checks.tcl
+	tclsh tests/rings.tcl
 	tclsh tests/sizing_infra.tcl
 	tclsh tests/sizing_transient.tcl
 	tclsh tests/sizing_study.tcl

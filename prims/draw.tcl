@@ -246,6 +246,46 @@ proc draw::tap_strip {kind x1 x2 y} {
     return [dict create tap $tap li $li m1 $m1]
 }
 
+# A closed tap ring of the width given around an inner area {x1 y1 x2 y2},
+# with tap, local interconnect and metal 1 each one closed loop, contacted
+# along every side. Kind ptap gives a p+ substrate ring, ntap an n+ well ring.
+# The side contact rows stop short of the corners, where the top and bottom
+# rows run through. Returns the metal 1 rectangles of the four sides, bottom,
+# top, left and right.
+proc draw::tap_ring {kind inner width} {
+    set diff [dict get {ptap psd ntap nsd} $kind]
+    set contact [dict get {ptap psc ntap nsc} $kind]
+    lassign $inner x1 y1 x2 y2
+    lassign [grow $inner $width] ox1 oy1 ox2 oy2
+    set sides [list [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2] \
+                   [list $ox1 $y1 $x1 $y2] [list $x2 $y1 $ox2 $y2]]
+    foreach side $sides {
+        rect $diff {*}$side
+        rect locali {*}$side
+        rect metal1 {*}$side
+    }
+
+    # contact rows, top and bottom over the full length
+    set edge [rule licon.5c]
+    set end [rule licon.7]
+    foreach side [lrange $sides 0 1] {
+        lassign $side a b c d
+        rect $contact [expr {$a + $end}] [expr {$b + $edge}] [expr {$c - $end}] [expr {$d - $edge}]
+        rect mcon [expr {$a + [rule met1.5]}] [expr {$b + [rule met1.4]}] \
+            [expr {$c - [rule met1.5]}] [expr {$d - [rule met1.4]}]
+    }
+    set clear [expr {max([rule licon.2] - $edge, [rule ct.2] - [rule met1.4]) + $end}]
+    foreach side [lrange $sides 2 3] {
+        lassign $side a b c d
+        if {$d - $b - 2 * $clear < [rule licon.1]} {
+            continue
+        }
+        rect $contact [expr {$a + $edge}] [expr {$b + $clear}] [expr {$c - $edge}] [expr {$d - $clear}]
+        rect mcon [expr {$a + [rule met1.4]}] [expr {$b + $clear}] [expr {$c - [rule met1.4]}] [expr {$d - $clear}]
+    }
+    return $sides
+}
+
 proc draw::check_pins_drawn {} {
     variable declared_pins
     variable drawn_pins

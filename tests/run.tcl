@@ -104,6 +104,20 @@ foreach {name variant words} {
 case mirror_missing_kit {
     refused tests/cases/mirror_kit.tcl kit {nokit} {PDK=nokit}
 }
+foreach primitive {ring_ptap ring_nwell} {
+    foreach {name variant words} {
+        inner_width_below_range   narrow  {inner_width 0.49}
+        inner_width_above_range   broad   {inner_width 60.01}
+        inner_height_below_range  low     {inner_height 0.49}
+        inner_height_above_range  high    {inner_height 60.01}
+        width_below_range         thin    {width 0.28}
+        width_above_range         thick   {width 2.01}
+        unknown_parameter         unknown {height}
+    } {
+        case ${primitive}_$name [list refused tests/cases/${primitive}_$variant.tcl $variant $words]
+    }
+    case ${primitive}_missing_kit [list refused tests/cases/${primitive}_kit.tcl kit {nokit} {PDK=nokit}]
+}
 case inv_cc_missing_kit {
     refused tests/cases/inv_cc_kit.tcl kit {nokit} {PDK=nokit}
 }

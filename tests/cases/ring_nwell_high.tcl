@@ -1,0 +1,4 @@
+# Test input for prims/build.tcl: inner height just above its greatest value
+
+extends params/ring_nwell.tcl
+variant high {inner_height 60.01}

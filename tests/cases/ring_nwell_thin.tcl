@@ -1,0 +1,4 @@
+# Test input for prims/build.tcl: ring width just below its least value
+
+extends params/ring_nwell.tcl
+variant thin {width 0.28}
