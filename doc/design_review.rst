@@ -113,14 +113,12 @@ the architecture gets the same review and adds its findings here as new rows.
        Magic's latch-up rules, and a pfet body pin has no metal.
      - Every device primitive draws its own tap strip (p-tap beside nfets, n-tap
        beside pfets) and puts its body pin on metal.
-     - Covered for ``pd_switch``, ``inv_cc``, ``mirror`` and ``res_fb``, which
-       draw their tap strips and have their body pins on metal 1 (``cap_mim`` has
-       no diffusion). ``signoff run signoff/prims.toml``, run by ``make test`` in
-       CI, passes DRC (Magic's full rules and the kit's KLayout deck) on all 30
-       variants of the five primitives.
-
-       open for the rings: signoff DRC on each of their variants as they are
-       added (Primitives)
+     - Covered. ``pd_switch``, ``inv_cc``, ``mirror`` and ``res_fb`` draw their
+       tap strips and have their body pins on metal 1, ``cap_mim`` has no
+       diffusion, and the guard rings are tap with their pin on metal 1.
+       ``signoff run signoff/prims.toml``, run by ``make test`` in CI, passes DRC
+       (Magic's full rules and the kit's KLayout deck) on all 40 variants of the
+       seven primitives.
    * - DR10
      - medium
      - With one deck per point the sizing study needs about 1,575 decks at 4.5 s of
