@@ -5,27 +5,12 @@ source prims/params.tcl
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
-# Run a command, returning {exit-code output}
-proc run_check {args} {
-    set status [catch {exec {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        regsub {\n?child process exited abnormally$} $output {} output
-        set code 1
-        set details [dict get $options -errorcode]
-        if {[lindex $details 0] eq "CHILDSTATUS"} {
-            set code [lindex $details 2]
-        }
-    }
-    return [list $code $output]
-}
-
 proc finger_check {args} {
-    return [run_check [info nameofexecutable] prims/finger_check.tcl {*}$args]
+    return [command [info nameofexecutable] prims/finger_check.tcl {*}$args]
 }
 
 proc pin_check {args} {
-    return [run_check $::python prims/pin_check.py {*}$args]
+    return [command $::python prims/pin_check.py {*}$args]
 }
 
 # Every variant of every parameter file, as make builds them

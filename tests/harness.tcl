@@ -28,12 +28,12 @@ proc fails {script words} {
 
 # Builds and benches of the primitives
 
-# Run prims/build.tcl with extra environment settings (NAME=VALUE), returning
-# {exit-code output}
-proc build {file variant {folder build/prims} {settings {}}} {
-    set status [catch {exec env {*}$settings tclsh prims/build.tcl $file $variant $folder 2>@1} output options]
+# Run a command, returning {exit-code output}
+proc command {args} {
+    set status [catch {exec {*}$args 2>@1} output options]
     set code 0
     if {$status} {
+        regsub {\n?child process exited abnormally$} $output {} output
         set code 1
         set details [dict get $options -errorcode]
         if {[lindex $details 0] eq "CHILDSTATUS"} {
@@ -41,6 +41,11 @@ proc build {file variant {folder build/prims} {settings {}}} {
         }
     }
     return [list $code $output]
+}
+
+# Run prims/build.tcl with extra environment settings (NAME=VALUE)
+proc build {file variant {folder build/prims} {settings {}}} {
+    return [command env {*}$settings tclsh prims/build.tcl $file $variant $folder]
 }
 
 proc leftovers {cell} {

@@ -7,18 +7,8 @@ set folder [file join $root build tests rings]
 file delete -force $folder
 file mkdir $folder
 
-# Run the ring check on the cells given, returning {exit-code output}
 proc ring_check {args} {
-    set status [catch {exec tclsh prims/ring_check.tcl {*}$args 2>@1} output options]
-    set code 0
-    if {$status} {
-        set code 1
-        set details [dict get $options -errorcode]
-        if {[lindex $details 0] eq "CHILDSTATUS"} {
-            set code [lindex $details 2]
-        }
-    }
-    return [list $code $output]
+    return [command tclsh prims/ring_check.tcl {*}$args]
 }
 
 # A copy of a built cell under a new name, edited by the Magic commands given
