@@ -163,7 +163,7 @@ case pin_every_cell {
 case pin_moved_to_other_layer {
     set folder [scratch pin_moved]
     set path [file join $folder pd_switch_default.gds]
-    lassign [run_check $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g move met2] code output
+    lassign [command $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g move met2] code output
     expect {$code == 0} "could not move pin g: $output"
     failed [pin_check $path] pd_switch_default {"pin g: label on met2 (69/5), declared on met1"}
 }
@@ -171,7 +171,7 @@ case pin_moved_to_other_layer {
 case pin_without_pin_shape {
     set folder [scratch pin_unpinned]
     set path [file join $folder pd_switch_default.gds]
-    lassign [run_check $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g unpin] code output
+    lassign [command $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path g unpin] code output
     expect {$code == 0} "could not remove the pin shape of g: $output"
     failed [pin_check $path] pd_switch_default {"pin g: label on met1 without a pin shape (68/16)"}
 }
