@@ -99,6 +99,32 @@ proc bench_on {deck stand_in parameters {control {}}} {
     return $output
 }
 
+# A copy of the project files that a deliberate test bug touches, with the
+# patch applied, in a folder of its own. Returns the folder.
+proc broken_copy {patch} {
+    expect {[file isfile $patch]} "no patch $patch"
+    set channel [open $patch]
+    set text [read $channel]
+    close $channel
+    expect {[regexp -nocase {^deliberate test bug} $text]} "$patch does not begin by saying that it is a deliberate test bug"
+    set paths {}
+    foreach {line path} [regexp -all -inline -line {^\+\+\+ b/(\S+)} $text] {
+        lappend paths $path
+    }
+    expect {[llength $paths]} "$patch changes no file"
+
+    set folder [file normalize [file join build tests broken [file rootname [file tail $patch]]]]
+    file delete -force $folder
+    foreach path $paths {
+        expect {[file isfile $path]} "$patch changes $path, which the project does not hold"
+        file mkdir [file join $folder [file dirname $path]]
+        file copy $path [file join $folder $path]
+    }
+    set status [catch {exec patch -p1 --quiet --batch -d $folder < $patch 2>@1} output]
+    expect {!$status} "$patch does not apply: $output"
+    return $folder
+}
+
 proc printed {output name} {
     expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
     expect {[string is double -strict $value]} "$name is not a number: $value"
