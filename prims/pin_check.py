@@ -1,4 +1,4 @@
-#   $PYTHON_EXE prims/pin_check.py [--params FILE] [GDS...]
+#   PYTHON prims/pin_check.py [--params FILE] [GDS...], PYTHON as prims/python.tcl chooses it
 
 import glob
 import os
@@ -6,7 +6,11 @@ import subprocess
 import sys
 from collections import namedtuple
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError as error:
+    sys.exit(f"FAIL {sys.executable} has no KLayout module ({error}), so no pin can be checked; "
+             "set PYTHON_EXE to a Python that has it")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS_TOOL = os.path.join(ROOT, "prims", "params.tcl")
@@ -82,19 +86,25 @@ def read_layout(cell, gds):
     if top is None:
         raise CheckError(f"{gds} has no cell {cell}")
 
+    # The pin regions are filled with copies of the polygons. A region made
+    # straight from a shape iterator stays tied to the layout in some KLayout
+    # modules (0.30.8), and reads as empty once this function returns.
     labels = []
     pin_shapes = {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
+        pins = info.layer in METAL_NAMES and info.datatype == PIN
+        region = db.Region()
         iterator = top.begin_shapes_rec(index)
         while not iterator.at_end():
             shape = iterator.shape()
             if shape.is_text() and shape.text_string:
                 position = iterator.trans() * shape.text_pos
                 labels.append(Label(shape.text_string, info.layer, info.datatype, position))
+            elif pins and (shape.is_box() or shape.is_polygon() or shape.is_path()):
+                region.insert(shape.polygon.transformed(iterator.trans()))
             iterator.next()
-        if info.layer in METAL_NAMES and info.datatype == PIN:
-            region = db.Region(top.begin_shapes_rec(index))
+        if pins:
             region.merge()
             pin_shapes[info.layer] = region
     return layout.dbu, labels, pin_shapes

@@ -2,8 +2,12 @@
 
 source [file join [file dirname [info script]] harness.tcl]
 source prims/params.tcl
+source prims/python.tcl
 
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+if {[catch {python::klayout} python]} {
+    puts "FAIL  $python"
+    exit 1
+}
 
 proc finger_check {args} {
     return [command [info nameofexecutable] prims/finger_check.tcl {*}$args]
@@ -156,8 +160,124 @@ case finger_layout_not_extracted {
 
 # Pin check
 
-case pin_every_cell {
-    passed_every_cell [pin_check]
+# Every Python 3 on PATH, and the one chosen, that imports KLayout's module,
+# one for each module: a list of python and module version
+proc klayout_pythons {} {
+    set candidates [list $::python]
+    foreach folder [split $::env(PATH) :] {
+        foreach path [lsort [glob -nocomplain -directory $folder python3 python3.*]] {
+            if {[regexp {/python3(\.[0-9]+)?$} $path] && [file executable $path]} {
+                lappend candidates $path
+            }
+        }
+    }
+    set probe {import os, klayout.db as db; print(db.__version__, os.path.realpath(db.__file__))}
+    set modules {}
+    set found {}
+    foreach candidate $candidates {
+        if {[catch {exec $candidate -c $probe 2>/dev/null} output] || [llength $output] != 2} {
+            continue
+        }
+        lassign $output version module
+        if {$module ni $modules} {
+            lappend modules $module
+            lappend found $candidate $version
+        }
+    }
+    return $found
+}
+
+set pythons [klayout_pythons]
+
+case pin_interpreters_found {
+    expect {[llength $::pythons] >= 2} "no Python with KLayout's module, not even $::python"
+    puts "      KLayout modules under [join [lmap {python version} $::pythons {list $python $version}] {, }]"
+}
+
+# A pin layer of one box: pin d of pd_switch_default is the only pin shape on
+# met2. KLayout's 0.30.8 module once lost such a region when its layout was
+# freed, so a labelled pin seemed to lack its shape and an unlabelled box went
+# unseen.
+proc unlabelled_copy {} {
+    set path [file join build tests checks pin_unlabelled pd_switch_default.gds]
+    if {![file exists $path]} {
+        scratch pin_unlabelled
+        lassign [command $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path d unlabel] code output
+        expect {$code == 0} "could not remove the label of d: $output"
+        expect {[string first "removed from met2, which holds 1 pin shapes" $output] >= 0} "met2 does not hold one pin shape alone: $output"
+    }
+    return $path
+}
+
+proc one_box_problems {python script} {
+    set problems {}
+    set params [list --params params/pd_switch.tcl]
+    lassign [command $python $script {*}$params build/prims/pd_switch_default.gds] code output
+    if {$code != 0 || ![regexp -line {^PASS pd_switch_default$} $output]} {
+        lappend problems "labelled: $output"
+    }
+    lassign [command $python $script {*}$params [unlabelled_copy]] code output
+    if {$code != 1 || ![regexp -line {^FAIL pd_switch_default: .*pin shape on met2 \(69/16\) at [-0-9.]+, [-0-9.]+ um has no label} $output]} {
+        lappend problems "unlabelled: $output"
+    }
+    return $problems
+}
+
+foreach {interpreter version} $pythons {
+    case "pin_one_box under $interpreter (KLayout $version)" [list apply {{python} {
+        set problems [one_box_problems $python prims/pin_check.py]
+        expect {![llength $problems]} [join $problems "\n"]
+    }} $interpreter]
+
+    case "pin_every_cell under $interpreter (KLayout $version)" [list apply {{python} {
+        passed_every_cell [command $python prims/pin_check.py]
+    }} $interpreter]
+}
+
+case pin_one_box_cases_catch_the_old_read_layout {
+    set folder [broken_copy tests/cases/pin_check_bound_regions.patch]
+    file copy -force prims/params.tcl [file join $folder prims]
+    set caught {}
+    foreach {python version} $::pythons {
+        set problems [one_box_problems $python [file join $folder prims pin_check.py]]
+        if {[string first "pin d: label on met2 without a pin shape (69/16) under it" $problems] >= 0} {
+            lappend caught "$python (KLayout $version)"
+        }
+    }
+    expect {[llength $caught]} "the old read_layout passes under every interpreter, so the one-box cases show no module difference here"
+    puts "      the old read_layout fails them under [join $caught {, }]"
+}
+
+# Without KLayout's module
+proc bare_python {} {
+    set folder [scratch bare_python]
+    set path [file join $folder python]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\nexec [list $::python] -I -S \"\$@\""
+    close $channel
+    file attributes $path -permissions 0755
+    return [file normalize $path]
+}
+
+case pin_check_without_the_module {
+    lassign [command [bare_python] prims/pin_check.py build/prims/pd_switch_default.gds] code output
+    expect {$code == 1} "exit code $code, not 1: $output"
+    expect {[string first "has no KLayout module" $output] >= 0} "no plain message: $output"
+    expect {![regexp -line {^PASS} $output]} "a cell passes: $output"
+}
+
+case python_choice_without_the_module {
+    set bare [bare_python]
+    set saved [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
+    set ::env(PYTHON_EXE) $bare
+    set status [catch {python::klayout} message]
+    if {$saved eq ""} {
+        unset ::env(PYTHON_EXE)
+    } else {
+        set ::env(PYTHON_EXE) $saved
+    }
+    expect {$status == 1} "chose $message"
+    expect {[string first "$bare cannot import klayout.db" $message] >= 0} "message: $message"
 }
 
 case pin_moved_to_other_layer {

@@ -1,4 +1,4 @@
-#   $PYTHON_EXE tests/cases/check_edit_pin.py IN.gds OUT.gds PIN (move LAYER | unpin)
+#   PYTHON tests/cases/check_edit_pin.py IN.gds OUT.gds PIN (move LAYER | unpin | unlabel)
 
 import sys
 
@@ -10,8 +10,8 @@ PIN = 16
 
 
 def main(arguments):
-    if len(arguments) not in (4, 5) or arguments[3] not in ("move", "unpin"):
-        sys.exit("usage: check_edit_pin.py IN.gds OUT.gds PIN (move LAYER | unpin)")
+    if len(arguments) not in (4, 5) or arguments[3] not in ("move", "unpin", "unlabel"):
+        sys.exit("usage: check_edit_pin.py IN.gds OUT.gds PIN (move LAYER | unpin | unlabel)")
     source, target, pin, action = arguments[:4]
     layout = db.Layout()
     layout.read(source)
@@ -19,7 +19,7 @@ def main(arguments):
 
     # the pin's labels and the pin shapes under them
     moved = 0
-    for number in METALS.values():
+    for name, number in METALS.items():
         labels = layout.find_layer(number, LABEL)
         if labels is None:
             continue
@@ -29,6 +29,12 @@ def main(arguments):
             pins = layout.find_layer(number, PIN)
             shapes = [] if pins is None else [shape for shape in top.shapes(pins).each()
                                                 if shape.polygon is not None and shape.polygon.inside(text.text_pos)]
+            if action == "unlabel":
+                count = 0 if pins is None else top.shapes(pins).size()
+                print(f"label {pin} removed from {name}, which holds {count} pin shapes")
+                text.delete()
+                moved += 1
+                continue
             if action == "move":
                 to = METALS[arguments[4]]
                 top.shapes(layout.layer(to, LABEL)).insert(text.text)

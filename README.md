@@ -24,7 +24,7 @@ HOME, and prints each stage's time and the pending list.
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds sky130A
 (`PDK` defaults to `sky130A`). `.ci/run` installs the Debian packages among them (make,
-tcl, KLayout) and checks that the others are present:
+tcl, patch, KLayout) and checks that the others are present:
 
 | tool | used for |
 |---|---|
@@ -32,7 +32,15 @@ tcl, KLayout) and checks that the others are present:
 | Magic | drawing the layouts and writing mag, GDS and LEF |
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
 | tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
+| Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`) and its tests |
+| patch | the tests' broken copies of our own checks |
 | gnuplot | the sizing study's plots (`make sizing` only) |
+
+Our KLayout scripts run under `$PYTHON_EXE` where it is set, and under `python3` from
+PATH otherwise. That choice is made in one place, `prims/python.tcl`, which stops with a
+plain message when the interpreter cannot import `klayout.db`. Debian's klayout package
+gives `python3` an older module (0.30.8 here) than the one beside `$PYTHON_EXE`
+(0.30.12), so the pin check's tests run it under every Python on PATH that has a module.
 
 `signoff run signoff/prims.toml` judges the primitives. Its last line is the verdict, and
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
