@@ -5,8 +5,6 @@ source [file join [file dirname [info script]] harness.tcl]
 foreach part {corners pool table picker} {
     source sizing/$part.tcl
 }
-source prims/params.tcl
-source prims/netlist.tcl
 
 # A sweep row at a corner; the typical point is tt, 27 C, 1.8 V
 proc row {candidate corner temp vdd gain idd} {
@@ -147,32 +145,146 @@ case short_sweep {
     }
 }
 
-# A corner built by the study against the same corner built by signoff: the
-# inverter bench on the inv_cc default's schematic at ss_rc_high
+# The sizing pick built by the study against the same pick built by signoff, at
+# ss and ss_rc_high, cold and at the low supply. The pick's bias current flows
+# through its res_high_po reference, so the passive corner moves the current by
+# several percent, well beyond what the two sides may differ by.
 
-case corner_against_signoff {
-    set corner {}
-    foreach entry [corners::read signoff/prims.limits.toml] {
-        if {[dict get $entry name] eq "ss_rc_high"} {
-            set corner $entry
+set pick_temp -40
+set pick_vdd 1.62
+
+# The pick of sizing/pick.tcl as a cell, followed by the candidates
+proc pick_cell {} {
+    source sizing/pick.tcl
+    set instance "Xdrive in out vdd en vss drv_[dict get $pick topology]"
+    dict for {name value} [dict remove $pick topology] {
+        append instance " $name=$value"
+    }
+    set channel [open sizing/candidates.spice]
+    set candidates [read $channel]
+    close $channel
+
+    set folder build/tests/sizing/pick
+    file mkdir $folder
+    set path $folder/pick.spice
+    set channel [open $path w]
+    puts -nonewline $channel ".subckt pick in out vdd en vss\n$instance\n.ends pick\n\n$candidates"
+    close $channel
+    return $path
+}
+
+# Signoff's figures for the pick at both corners, run once and kept for later cases
+proc signoff_pick {} {
+    global signoff_pick pick_temp pick_vdd
+    if {[info exists signoff_pick]} {
+        return $signoff_pick
+    }
+    pick_cell
+    set figures {}
+    foreach corner {ss ss_rc_high} {
+        # Give temperature and supply as two --at options, because signoff
+        # reads a comma inside one as a list of values.
+        lassign [command signoff sim tests/cases/sizing_pick.toml pick --schematic --corner $corner \
+                     --at temp=$pick_temp --at vdd=$pick_vdd] code output
+        expect {$code == 0} "signoff sim of the pick at $corner failed: $output"
+        expect {[regexp -line "^pick $corner temp=(\\S+) vdd=(\\S+): (.+)$" $output -> temp vdd printed]} \
+            "no figures from signoff at $corner: $output"
+        expect {$temp == $pick_temp && $vdd == $pick_vdd} "signoff ran the pick at $corner at $temp C and $vdd V"
+        foreach pair [split $printed ,] {
+            expect {[regexp {^\s*(\w+)=(\S+)$} $pair -> name value] && [string is double -strict $value]} \
+                "unread figure '$pair' from signoff at $corner"
+            dict set figures $corner $name $value
+        }
+        foreach name {idd_ma gain_db} {
+            expect {[dict exists $figures $corner $name]} "no $name from signoff at $corner: $output"
         }
     }
-    expect {$corner ne ""} "no ss_rc_high in signoff/prims.limits.toml"
-    set folder build/tests/sizing/corner
-    file mkdir $folder
-    set cell [netlist::write [params::read params/inv_cc.tcl] default $folder]
-    set channel [open benches/inverter.sp]
-    set bench [read $channel]
-    close $channel
-    set header [corners::header $corner [dict get $corner temp] [dict get $corner vdd]]
-    set deck "* corner check\n$header\n.include [file normalize $cell]\n[join [lrange [split $bench \n] 1 end] \n]"
-    set results [pool::require [pool::run [list [list study $folder/run $deck]] 1]]
-    set ours [dict get [pool::values [dict get $results study log]] gain_db]
+    set signoff_pick $figures
+}
 
-    set status [catch {exec signoff sim signoff/prims.toml inverter --schematic --corner ss_rc_high 2>@1} output]
-    expect {!$status} "signoff sim failed: $output"
-    expect {[regexp {gain_db=([-0-9.e+]+)} $output -> theirs]} "no gain_db from signoff: $output"
-    expect {abs($ours - $theirs) <= 0.2} "study $ours dB, signoff $theirs dB"
+# Runs the pick at both corners with headers from the command given, and checks
+# it against signoff. Returns the figures of both sides.
+proc pick_against_signoff {name header} {
+    global pick_temp pick_vdd
+    set current 0.01
+    set gain 0.1
+    set percent [format %g [expr {100 * $current}]]
+
+    # Corners and bench
+    set corners {}
+    foreach entry [corners::read signoff/txdriver.limits.toml] {
+        dict set corners [dict get $entry name] $entry
+    }
+    set cell [file normalize [pick_cell]]
+    set channel [open tests/cases/sizing_pick.sp]
+    set bench [join [lrange [split [read $channel] \n] 1 end] \n]
+    close $channel
+
+    # Study
+    set jobs {}
+    foreach corner {ss ss_rc_high} {
+        expect {[dict exists $corners $corner]} "no $corner in signoff/txdriver.limits.toml"
+        set deck "[{*}$header [dict get $corners $corner] $pick_temp $pick_vdd].include $cell\n$bench"
+        lappend jobs [list $corner build/tests/sizing/$name/$corner $deck]
+    }
+    set results [pool::require [pool::run $jobs 2]]
+    set study {}
+    foreach corner {ss ss_rc_high} {
+        set values [pool::values [dict get $results $corner log]]
+        foreach figure {idd_ma gain_db} {
+            expect {[dict exists $values $figure]} "no $figure in the study's run at $corner"
+            dict set study $corner $figure [dict get $values $figure]
+        }
+    }
+
+    # Study against signoff
+    set signoff [signoff_pick]
+    foreach corner {ss ss_rc_high} {
+        set label "$corner (res [dict get $corners $corner res], cap [dict get $corners $corner cap])"
+        set ours [dict get $study $corner idd_ma]
+        set theirs [dict get $signoff $corner idd_ma]
+        expect {abs($ours - $theirs) <= $current * abs($theirs)} \
+            "idd_ma at $label: study [format %.5g $ours] mA, signoff [format %.5g $theirs] mA, more than $percent % apart"
+        set ours [dict get $study $corner gain_db]
+        set theirs [dict get $signoff $corner gain_db]
+        expect {abs($ours - $theirs) <= $gain} \
+            "gain_db at $label: study [format %.5g $ours] dB, signoff [format %.5g $theirs] dB, more than $gain dB apart"
+    }
+
+    # Passive corner seen by each side
+    foreach {side figures} [list study $study signoff $signoff] {
+        set typical [dict get $figures ss idd_ma]
+        set high [dict get $figures ss_rc_high idd_ma]
+        expect {abs($high - $typical) > $current * abs($typical)} \
+            "idd_ma by $side: [format %.5g $high] mA at ss_rc_high and [format %.5g $typical] mA at ss,\
+             within $percent %, so the passives did not move it"
+    }
+    return [list $study $signoff]
+}
+
+case corner_against_signoff {
+    lassign [pick_against_signoff corner corners::header] study signoff
+    set line {}
+    foreach corner {ss ss_rc_high} {
+        lappend line [format "%s %.4f mA %.3f dB (signoff %.4f mA %.3f dB)" $corner \
+            [dict get $study $corner idd_ma] [dict get $study $corner gain_db] \
+            [dict get $signoff $corner idd_ma] [dict get $signoff $corner gain_db]]
+    }
+    puts "      pick at $::pick_temp C, $::pick_vdd V: [join $line {, }]"
+}
+
+# The same check on a copy of the corner builder that always takes the typical
+# passives must fail at ss_rc_high
+case corner_against_signoff_catches_typical_passives {
+    set folder [broken_copy tests/cases/corners_typical_passives.patch]
+    set child [interp create]
+    try {
+        $child eval [list source [file join $folder sizing corners.tcl]]
+        interp alias {} typical_passives_header $child corners::header
+        fails {pick_against_signoff typical_passives typical_passives_header} {idd_ma ss_rc_high "res high" "% apart"}
+    } finally {
+        interp delete $child
+    }
 }
 
 # The study's layout allowance against extraction: inverter A of the inv_cc
