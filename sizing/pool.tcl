@@ -22,15 +22,24 @@ proc pool::write {path text} {
     close $channel
 }
 
+# Settings for an ngspice run in the folder, read when SPICE_USERINIT_DIR names
+# it. The hsa mode is needed so that the kit's multi-finger fets take their bin
+# from W/nf, not from the total width. One thread is set because ngspice runs
+# the kit's BSIM4 fets on two otherwise.
+proc pool::spiceinit {folder} {
+    write [file join $folder .spiceinit] [join {
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"
+        "set num_threads=1"
+    } \n]\n
+}
+
 proc pool::start {name folder deck} {
     variable running
     file delete -force $folder
     file mkdir $folder
     write [file join $folder deck.sp] $deck
-
-    # The kit's fets need the hsa mode to find their bins, and ngspice runs
-    # them on two threads unless told otherwise.
-    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spiceinit $folder
 
     # Run ngspice line-buffered, because otherwise a message on stderr can land
     # in the middle of a printed number.

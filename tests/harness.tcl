@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source sizing/pool.tcl
 
 set cases {}
 
@@ -87,11 +88,7 @@ proc bench_on {deck stand_in parameters {control {}}} {
     puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n$control\n.end"
     close $channel
 
-    # Set one thread, because ngspice runs the kit's BSIM4 fets on two unless
-    # told otherwise. The kit's fets need the hsa mode to find their bins.
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
+    pool::spiceinit $folder
     set settings SPICE_USERINIT_DIR=[file normalize $folder]
     set status [catch {exec env $settings ngspice -b $path 2>@1} output]
     expect {!$status} "ngspice failed on $path: $output"
@@ -120,7 +117,9 @@ proc broken_copy {patch} {
         file mkdir [file join $folder [file dirname $path]]
         file copy $path [file join $folder $path]
     }
-    set status [catch {exec patch -p1 --quiet --batch -d $folder < $patch 2>@1} output]
+    # Refuse a patch that looks applied already, which --batch alone would
+    # apply in reverse without a word.
+    set status [catch {exec patch -p1 --quiet --batch --forward -d $folder < $patch 2>@1} output]
     expect {!$status} "$patch does not apply: $output"
     return $folder
 }

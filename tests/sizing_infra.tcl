@@ -218,6 +218,220 @@ case pool_values {
     expect {$values eq {gain_db 1.234560e+01 idd -3.5e-03 ratio 0.5}} "values: $values"
 }
 
+# Binning of multi-finger fets
+
+# The kit's models at ss, -40 C and 1.62 V
+proc binning_header {} {
+    foreach corner [corners::read signoff/txdriver.limits.toml] {
+        if {[dict get $corner name] eq "ss"} {
+            return [corners::header $corner -40 1.62]
+        }
+    }
+    error "signoff/txdriver.limits.toml has no ss corner"
+}
+
+# The binning deck with the models after its title line
+proc binning_deck {} {
+    set channel [open tests/cases/binning.sp]
+    set text [read $channel]
+    close $channel
+    set title [string range $text 0 [string first \n $text]]
+    return $title[binning_header][string range $text [string length $title] end]
+}
+
+# What the group holds on the one log line that matches the pattern
+proc log_line {log pattern what} {
+    set matches [regexp -all -inline -line $pattern $log]
+    set count [expr {[llength $matches] / 2}]
+    if {$count == 0} {
+        error "no $what in the log"
+    }
+    if {$count > 1} {
+        error "$what printed $count times in the log"
+    }
+    return [string trim [lindex $matches 1]]
+}
+
+# Both fets of the binning deck must be in one bin, and the 20-finger fet must
+# carry 20 single fingers' current within 10 %. Returns the bin and the ratio.
+# Note that even in the right bin the 20-finger fet carries about 8 % more,
+# because its threshold is 6.6 mV lower.
+proc finger_binning {log} {
+    foreach device {xwide xone} {
+        set text [log_line $log "^\\s*model\\s+$device:(.*)\$" "model line for $device"]
+        if {![regexp {^\w+\.\d+$} $text]} {
+            error "garbled model for $device: '$text'"
+        }
+        set bin($device) $text
+    }
+    if {$bin(xwide) ne $bin(xone)} {
+        error "xwide is in bin $bin(xwide) but xone is in $bin(xone)"
+    }
+
+    foreach name {id_wide id_one} {
+        set text [log_line $log "^\\s*$name\\s*=(.*)\$" "$name line"]
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text] || [scan $text %g value] != 1} {
+            error "$name is '$text', not a number"
+        }
+        if {!($value > 0 && $value < Inf)} {
+            error "$name is $text, not a positive current"
+        }
+        set current($name) $value
+    }
+    set ratio [expr {$current(id_wide) / (20 * $current(id_one))}]
+    if {$ratio < 0.9 || $ratio > 1.1} {
+        error "the 20-finger fet carries [format %.4f $ratio] times the current of 20 single fingers, outside 0.9 to 1.1"
+    }
+    return [dict create bin $bin(xwide) ratio $ratio]
+}
+
+case binning_pool {
+    set folder [file join [scratch sizing_binning_pool] binning]
+    set results [pool::require [pool::run [list [list binning $folder [binning_deck]]] 1]]
+    set found [finger_binning [dict get $results binning log]]
+    puts "      both in [dict get $found bin], ratio [format %.3f [dict get $found ratio]]"
+}
+
+# bench_on places the header after the deck's own control block, which ngspice
+# accepts. The fets are the kit's own, so there is no stand-in.
+case binning_bench_on {
+    set found [finger_binning [bench_on tests/cases/binning.sp "" [binning_header]]]
+    puts "      both in [dict get $found bin], ratio [format %.3f [dict get $found ratio]]"
+}
+
+# The broken pool is loaded into an interpreter of its own, so this script's
+# pool is left as it is.
+case binning_without_hsa {
+    set broken [broken_copy tests/cases/pool_without_hsa.patch]
+    set folder [file join [scratch sizing_binning_without_hsa] binning]
+    set child [interp create]
+    set status [catch {
+        $child eval [list source [file join $broken sizing pool.tcl]]
+        $child eval [list pool::run [list [list binning $folder [binning_deck]]] 1]
+    } results]
+    interp delete $child
+    expect {!$status} "broken pool: $results"
+    pool::require $results
+
+    set channel [open [file join $folder .spiceinit]]
+    set settings [read $channel]
+    close $channel
+    expect {[string first ngbehavior $settings] < 0} "the broken pool still sets: $settings"
+    fails {finger_binning [dict get $results binning log]} {xwide nshort_model.8 xone nshort_model.32}
+    catch {finger_binning [dict get $results binning log]} message
+    puts "      $message"
+}
+
+# A log in the form that ngspice prints, with the bins and the ratio given
+proc binning_log {wide_bin one_bin ratio} {
+    set id_wide [format %e [expr {$ratio * 20 * 5e-5}]]
+    return [join [list \
+        "No. of Data Rows : 1" \
+        " BSIM4v5: Berkeley Short Channel IGFET Model-4" \
+        "     device m.xwide.msky130_fd_pr" \
+        "      model xwide:$wide_bin" \
+        "      model             ?????????" \
+        "" \
+        " BSIM4v5: Berkeley Short Channel IGFET Model-4" \
+        "     device m.xone.msky130_fd_pr_" \
+        "      model  xone:$one_bin" \
+        "      model             ?????????" \
+        "" \
+        "id_wide = $id_wide" \
+        "id_one = 5.000000e-05" \
+        "Note: Simulation executed from .control section "] \n]\n
+}
+
+case binning_check_ratio {
+    foreach ratio {0.899 1.101} words {{0.8990 outside} {1.1010 outside}} {
+        fails {finger_binning [binning_log nshort_model.32 nshort_model.32 $ratio]} $words
+    }
+    foreach ratio {0.901 1.099} {
+        set found [finger_binning [binning_log nshort_model.32 nshort_model.32 $ratio]]
+        expect {abs([dict get $found ratio] - $ratio) < 1e-6} "ratio [dict get $found ratio] for $ratio"
+        expect {[dict get $found bin] eq "nshort_model.32"} "bin [dict get $found bin]"
+    }
+}
+
+case binning_check_bins {
+    foreach {wide one} {nshort_model.8 nshort_model.32 nshort_model.32 nshort_model.8} {
+        fails {finger_binning [binning_log $wide $one 1.0]} [list "xwide is in bin $wide" "xone is in $one"]
+    }
+}
+
+case binning_check_missing {
+    set log [binning_log nshort_model.32 nshort_model.32 1.0]
+    foreach {pattern words} {
+        {model  xone:}  {{no model line for xone}}
+        {model xwide:}  {{no model line for xwide}}
+        {id_wide =}     {{no id_wide line}}
+        {id_one =}      {{no id_one line}}
+    } {
+        set lines [lsearch -all -inline -not -glob [split $log \n] "*$pattern*"]
+        fails {finger_binning [join $lines \n]} $words
+    }
+}
+
+case binning_check_garbled {
+    set log [binning_log nshort_model.32 nshort_model.32 1.0]
+    foreach {from to words} {
+        {xwide:nshort_model.32}     {xwide:}                    {{garbled model for xwide: ''}}
+        {xone:nshort_model.32}      {xone:nshort_model.3?}      {{garbled model for xone: 'nshort_model.3?'}}
+        {id_one = 5.000000e-05}     {id_one = 5.0000O0e-05}     {{id_one is '5.0000O0e-05', not a number}}
+        {id_one = 5.000000e-05}     {id_one = nan}              {{id_one is 'nan', not a number}}
+        {id_one = 5.000000e-05}     {id_one = 5.000000e-05 A}   {{id_one is '5.000000e-05 A', not a number}}
+        {id_one = 5.000000e-05}     {id_one = }                 {{id_one is '', not a number}}
+        {id_one = 5.000000e-05}     {id_one = 0}                {{id_one is 0, not a positive current}}
+        {id_wide = 1.000000e-03}    {id_wide = 1e400}           {{id_wide is 1e400, not a positive current}}
+    } {
+        set broken [string map [list $from $to] $log]
+        expect {$broken ne $log} "no '$from' in the made-up log"
+        fails {finger_binning $broken} $words
+    }
+    fails {finger_binning "$log$log"} {{model line for xwide printed 2 times}}
+}
+
+# Broken copies
+
+proc patch_file {name text} {
+    set path [file join [scratch broken_copy_$name] $name.patch]
+    write $path $text
+    return $path
+}
+
+proc hsa_patch {} {
+    set channel [open tests/cases/pool_without_hsa.patch]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+case broken_copy_applies_the_patch {
+    set folder [broken_copy tests/cases/pool_without_hsa.patch]
+    set channel [open [file join $folder sizing pool.tcl]]
+    set text [read $channel]
+    close $channel
+    expect {[string first ngbehavior $text] < 0} "the copy still sets the hsa mode"
+}
+
+case broken_copy_refuses_a_patch_applied_already {
+    set reversed [string map {"@@ -28,7 +28,6 @@" "@@ -28,6 +28,7 @@" "-        \"set ngbehavior" "+        \"set ngbehavior"} [hsa_patch]]
+    expect {$reversed ne [hsa_patch]} "the hunk of tests/cases/pool_without_hsa.patch has changed"
+    fails {broken_copy [patch_file reversed $reversed]} {"does not apply"}
+}
+
+case broken_copy_refuses_a_patch_without_its_warning {
+    fails {broken_copy [patch_file unmarked [regsub {^Deliberate test bug} [hsa_patch] {A change}]]} {"deliberate test bug"}
+}
+
+case broken_copy_refuses_a_file_not_in_the_project {
+    fails {broken_copy [patch_file elsewhere [string map {sizing/pool.tcl sizing/absent.tcl} [hsa_patch]]]} {"sizing/absent.tcl"}
+}
+
+case broken_copy_refuses_a_missing_patch {
+    fails {broken_copy tests/cases/absent.patch} {"no patch tests/cases/absent.patch"}
+}
+
 # Tables
 
 case table_round_trip {
