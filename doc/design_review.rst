@@ -2,10 +2,13 @@ Design review findings
 ======================
 
 The project architecture went through one design review before any design work
-started, and a second round when the disabled state and the layout of the gain
-devices changed. The table below lists the findings DR1 to DR15 with the fix now in
-the architecture and the test or run that covers each one. Later work that changes
-the architecture gets the same review and adds its findings here as new rows.
+started, and further rounds when the disabled state and the layout of the gain devices
+changed (second round), after the sizing pick (third round) and when the leak bench,
+the Monte Carlo method and the next release were planned (fourth round). The table
+below lists the findings DR1 to DR24 with the fix now in the architecture and the test
+or run that covers each one. A row marked open names the part of the architecture
+whose build will cover it. Later work that changes the architecture gets the same
+review and adds its findings here as new rows.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +101,8 @@ the architecture gets the same review and adds its findings here as new rows.
        parameter files, as signoff does, and take the corner list from the lock.
      - Covered. The sizing study reads the corners of
        ``signoff/txdriver.limits.toml`` and builds each from the kit's continuous
-       files as signoff does. The test ``corner_against_signoff`` runs the inverter
-       bench at ``ss_rc_high`` both ways and allows 0.2 dB; both give 11.397 dB.
+       files as signoff does. The test ``corner_against_signoff`` runs the sizing
+       pick at ss and ``ss_rc_high`` both ways (see DR19).
    * - DR8
      - medium
      - No step runs the shortest benches at the crossings of the ranges, for
@@ -163,9 +166,10 @@ the architecture gets the same review and adds its findings here as new rows.
        over the off-current limit.
      - A 1 um ``pd_switch`` pfet gated by ``en`` holds ``out`` at VDD. The enable
        bench starts from the settled disabled state, and the leak bench prints
-       ``vout_off_v`` as a row of our own.
+       ``vout_drop_v`` (the supply minus ``out``, renamed from ``vout_off_v`` in
+       the third round) as a row of our own.
      - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
-       ``vout_off_v`` row, in the driver's signoff run (The driver)
+       ``vout_drop_v`` row, in the driver's signoff run (The driver)
 
        The second review's case 1 raised the same failure and suggested a
        ``pd_switch`` nfet from ``out`` to vss. The hold pfet replaces it, because
@@ -192,3 +196,110 @@ the architecture gets the same review and adds its findings here as new rows.
        allowance gives 13.73 dB for inverter A of the ``inv_cc`` default at tt,
        against 13.78 dB extracted, which the test
        ``allowance_against_extraction`` holds to 0.5 dB.
+   * - DR16
+     - high
+     - ``off_current`` fails on a correct design. A disabled driver leaks 0.2 to
+       3 nA, so the printed 0.0002 to 0.003 uA lies in the window where signoff
+       fails a figure that seems to lack its unit's prefix.
+     - The leak bench lists ``idd_off_ua`` in ``as_printed`` if the extracted
+       worst figure falls in that window, and one off-current point is compared
+       with a separate simulation of the leakage paths.
+     - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the leakage
+       comparison test (Benches, CACE and the runner)
+   * - DR17
+     - medium
+     - A multi-finger device written as total W with nf is binned by its total W
+       unless ngspice runs in the kit's ``hsa`` mode. At ss and -40 C a 40 um nfet
+       of 20 fingers then carries 298 uA against 248 uA as twenty 2 um fingers,
+       which makes a schematic about 1.3 dB optimistic.
+     - Every path of ours that starts ngspice sets ``ngbehavior=hsa``.
+     - Covered by the binning cases of ``tests/sizing_infra.tcl``, run by
+       ``make test``. One procedure (``pool::spiceinit``) writes the
+       ``.spiceinit`` of both the sizing pool and the harness's ``bench_on``, and
+       the deck ``tests/cases/binning.sp`` runs a 40 um nfet of 20 fingers beside
+       one 2 um finger at ss, 1.62 V, -40 C on each path. Both fets must be in
+       one model bin, and the wide one must carry 20 times the finger's current
+       within 10 %. On both paths they share ``nshort_model.32`` at a ratio of
+       1.076 (the wide fet's Vth is 6.6 mV lower in the same bin). A copy of the
+       pool with the ``hsa`` line removed (``tests/cases/pool_without_hsa.patch``)
+       puts the wide fet in ``nshort_model.8`` and fails. signoff sets the mode
+       itself. CACE, the runner and the independent checks are not built yet and
+       must get the same case when they are.
+   * - DR18
+     - high
+     - A process draw written as a file of ``.param`` lines acts as mismatch,
+       because ngspice redraws a top-level ``agauss`` parameter at every
+       reference. The kit also writes the res_high_po sheet resistance, the MIM
+       density and the junction terms as ``GAUSS(0, r, 1)``, which is always zero,
+       keeps the Vth process sigmas in a commented block, and cannot move oxide
+       thickness.
+     - Each process parameter is drawn once per sample, ``GAUSS(0, r, 1)`` is read
+       as r times the nominal, the Vth sigmas come from the commented block, and
+       the report says that oxide is not varied.
+     - open: the two-device test with a sigma check per parameter over 40 seeds
+       and a case with one parameter left out (Monte Carlo)
+   * - DR19
+     - high
+     - The check that the study builds corners as signoff does cannot fail. It ran
+       on the self-biased inverter, which draws no DC current through its resistor,
+       so typical against high passives moves its gain by 0.07 dB, while the
+       pick's own current moves 9.5 % at ss, 1.62 V and -40 C.
+     - The comparison runs on the pick with the kit's res_high_po and
+       cap_mim_m3_1, and requires its current at ``ss_rc_high`` to differ from
+       plain ss by more than the comparison's tolerance.
+     - Covered by ``corner_against_signoff`` in ``tests/sizing_study.tcl``, run
+       by ``make test``. It runs the pick from ``sizing/pick.tcl`` at ss and
+       ``ss_rc_high``, 1.62 V and -40 C, once on the study's headers and once by
+       ``signoff sim`` on the locked corners (``tests/cases/sizing_pick.toml``).
+       The two sides must agree within 1 % of current and 0.1 dB of gain, and on
+       each side the current at ``ss_rc_high`` must differ from ss by more than
+       1 %. At 6509bc3 both sides gave 0.4711 mA and 9.70 dB at ss and 0.4273 mA
+       and 9.25 dB at ``ss_rc_high``, 9.3 % apart. A copy of the corner builder
+       that keeps the typical passives (``tests/cases/corners_typical_passives.patch``)
+       must fail, and does, on the current at ``ss_rc_high``.
+   * - DR20
+     - high
+     - The third round's process draw fails. ``alterparam`` stops with "parameter
+       not found" on every kit term written as a nominal plus an MC tail, signoff
+       voids the run on that line, and a later ``.param`` does not override the
+       kit's line.
+     - The draw is made per sample from the seed, either by a signoff ``command``
+       bench that writes the sample's own copies of the kit's parameter files, or
+       by ``alterparam`` for the Vth terms and ``alter`` on each res_high_po and
+       MIM instance. The two-device test fails on any error or warning line.
+     - open: the two-device test and the ``gain_mc`` row (Monte Carlo)
+   * - DR21
+     - high
+     - The next release's attenuator had no defined impedance. Between a VGA with
+       540 to 1070 ohm of output resistance and the driver's input of about
+       680 - j685 ohm, a 50 ohm attenuator gives 18 to 32 dB for settings of 6 to
+       18 dB.
+     - The attenuator works at the chain's impedance of several hundred ohms, and
+       its rows are judged on a chain bench of the extracted VGA, attenuator and
+       driver at the seven corners.
+     - open: the chain bench, when the attenuator is built (Next release)
+   * - DR22
+     - high
+     - Three binary-weighted VGA segments cannot make equal 2 dB steps (0.98 dB of
+       step error at best), and an open-loop stage has no absolute gain reference.
+     - Seven thermometer segments decoded from three bits. Step rows bound each
+       step and a separate row bounds the least gain.
+     - open: the VGA's step rows, when it is built (Next release)
+   * - DR23
+     - medium
+     - The own ``vout_drop_v`` row cannot fail where it was planned. Without the
+       hold pfet, leakage at ff and 85 C keeps ``out`` 3 to 4 mV under the supply,
+       while at -40 C it drops by 0.5 to 1.1 V.
+     - The row also holds at -40 C at tt and ss, 1.62 and 1.98 V, and an own
+       planted fault ``no_hold`` removes the hold pfet.
+     - open: the own row at the cold points and the ``no_hold`` fault
+       (Specification, Planted faults)
+   * - DR24
+     - medium
+     - ``as_printed`` on ``idd_off_ua`` also turns off signoff's check of a figure
+       met by its sign alone, so a bench printing -5 uA would meet "at most 2".
+     - ``as_printed`` is used only if the extracted worst figure falls in the
+       window, an own row then holds ``idd_off_ua`` at least 0, and the one-point
+       comparison is signed, with a sign-flipped case that must fail.
+     - open: the leak bench's sign row and the signed comparison test (Benches,
+       CACE and the runner)
