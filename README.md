@@ -55,7 +55,7 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `benches/` | the ngspice decks that `signoff` runs |
 | `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
-| `tests/` | the project's tests (`run.tcl` and `sizing_*.tcl`) and their inputs in `tests/cases/` |
+| `tests/` | the project's test scripts, which share `harness.tcl`, their inputs and deliberate test bugs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | short reports, the CI time budget and the design-review table |
 
 Each variant `V` of a primitive `P` becomes the cell `P_V`. `make prims` writes its

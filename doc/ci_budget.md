@@ -1,21 +1,26 @@
 # CI time budget
 
 CI must end within 60 minutes on a 2-core machine. We measure it by running the whole
-CI script in a fresh clone, pinned to two cores:
+CI script in a fresh clone, as a newcomer would, with an empty HOME and only PATH, the
+PDK variables and CI set, pinned to two cores:
 
-    taskset -c 0,1 env CI=true bash .ci/run
+    env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A CI=true taskset -c 0,1 bash .ci/run
 
-The run below was made on 2026-12-22 at commit `9e943a4`, on the development machine
-with the Debian packages already installed. Each stage's time is the one `.ci/run`
+The run below was made on 2026-12-22 at commit `a1ae1e6`, on the development machine
+with the Debian packages already installed. `PYTHON_EXE` was unset, so the pin check ran
+under Debian's `python3` (KLayout module 0.30.8). Each stage's time is the one `.ci/run`
 printed.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, klayout) | 3 s |
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 2 s |
 | tools | checks that Magic, Netgen, ngspice, KLayout, signoff and the PDK are present | 0 s |
-| prims | `make prims`: every variant of the seven primitives (40 cells), netlist and layout | 8 s |
-| test | `make test`: 194 own tests in eight scripts and `signoff run signoff/prims.toml` with its two planted faults | 122 s |
-| total | sum of the stages | 133 s |
+| prims | `make prims`: every variant of the seven primitives (40 cells), netlist and layout | 6 s |
+| test | `make test`: 212 own tests in eight scripts and `signoff run signoff/prims.toml` with its two planted faults | 100 s |
+| total | sum of the stages | 108 s |
+
+The same commit with `PYTHON_EXE` set, on other cores, also passed. There the pin
+check's tests ran under both KLayout modules (0.30.12 and 0.30.8), so they count 214.
 
 The sign-off run takes about half of the test stage: DRC, LVS, RC extraction and LEF of
 forty cells, six benches at three corners, and two planted faults, each of which
