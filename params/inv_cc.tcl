@@ -28,3 +28,4 @@ variant small   {width_n 0.42 width_p 0.42 pairs_a 1 pairs_b 1 bus 0.4}
 variant large   {width_n 5.0 width_p 5.0 length 1.0 pairs_a 16 pairs_b 16 bus 2.0}
 variant skewed  {width_n 1.0 width_p 2.0 length 0.5 pairs_a 4 pairs_b 2}
 variant oddskew {width_n 0.42 width_p 5.0 pairs_a 3 pairs_b 1 bus 0.4}
+variant gain    {width_p 3.0 pairs_b 1}

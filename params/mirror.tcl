@@ -23,3 +23,4 @@ variant nsmall  {type nfet width 0.42 ratio 1 bus 0.4}
 variant large   {width 5.0 length 1.0 unit 4 ratio 16 bus 2.0}
 variant nodd    {type nfet width 1.0 length 0.5 unit 3 ratio 5}
 variant pone    {width 0.42 ratio 1}
+variant bias    {ratio 1}

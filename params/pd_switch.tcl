@@ -23,3 +23,5 @@ variant psmall   {type pfet width 0.42 fingers 1 length 1.0 bus 0.3}
 variant plarge   {type pfet width 5.0 fingers 32 bus 2.0}
 variant gain     {fingers 20}
 variant pgain    {type pfet width 4.0 fingers 20}
+variant ref      {fingers 2}
+variant hold     {type pfet width 1.0 fingers 1}

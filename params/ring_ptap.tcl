@@ -14,3 +14,4 @@ variant small   {inner_width 0.5 inner_height 0.5 width 0.29}
 variant large   {inner_width 60.0 inner_height 60.0 width 2.0}
 variant wide    {inner_width 5.0 inner_height 5.0 width 2.0}
 variant flat    {inner_width 60.0 inner_height 0.5 width 0.29}
+variant gain    {inner_width 20.9 inner_height 17.6}

@@ -2,6 +2,7 @@
 # `make test`
 
 source [file join [file dirname [info script]] harness.tcl]
+source prims/params.tcl
 
 set folder [file join $root build tests rings]
 file delete -force $folder
@@ -37,8 +38,12 @@ proc caught {path words} {
 case every_ring_variant_passes {
     lassign [ring_check] code output
     expect {$code == 0} "ring check failed: $output"
+    set wanted 0
+    foreach file [glob params/ring_*.tcl] {
+        incr wanted [dict size [dict get [params::read $file] variants]]
+    }
     set count [llength [regexp -all -inline -line {^PASS ring_} $output]]
-    expect {$count == 10} "$count ring variants passed: $output"
+    expect {$count == $wanted} "$count of $wanted ring variants passed: $output"
 }
 
 # ring_ptap_default: inner area 20 x 10 um at the origin, ring 0.5 um wide
