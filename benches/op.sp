@@ -1,0 +1,16 @@
+* driver supply current: enabled, no signal, 50 ohm source and 0.25 pF load
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsource source 0 0
+Rsource source in 50
+Cload out 0 0.25p
+Xdut in out en vdd 0 txdriver
+
+.control
+op
+let idd_ma = -i(Vdd) * 1000
+print idd_ma
+.endc
+
+.end
