@@ -3,6 +3,7 @@
 #
 #   instance gain inv_cc {width_p 3.0 pairs_b 1}
 #   pin out met4
+#   net gn gp       ;# inner nets named by plain labels, no ports
 #
 # Every instance is resolved to the named variant of its primitive whose
 # values are the same; one that matches none has no cell in build/prims.
@@ -25,9 +26,10 @@ proc driver::read {file} {
     foreach command [$interp eval {info commands}] {
         $interp hide $command
     }
-    set ::driver::loading [dict create file $file instances {} pins {}]
+    set ::driver::loading [dict create file $file instances {} pins {} nets {}]
     $interp alias instance ::driver::on_instance $file
     $interp alias pin ::driver::on_pin $file
+    $interp alias net ::driver::on_net $file
     set status [catch {$interp invokehidden eval $text} message options]
     interp delete $interp
     if {$status} {
@@ -124,6 +126,18 @@ proc driver::on_pin {file name layer} {
         fail $file "pin $name is declared twice"
     }
     dict set ::driver::loading pins $name $layer
+}
+
+proc driver::on_net {file args} {
+    foreach name $args {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            fail $file "net name '$name' is not a lower-case word"
+        }
+        if {$name in [dict get $::driver::loading nets] || [dict exists $::driver::loading pins $name]} {
+            fail $file "net $name is declared twice"
+        }
+        dict lappend ::driver::loading nets $name
+    }
 }
 
 # tclsh driver/params.tcl FILE   one line per instance: name, primitive, cell

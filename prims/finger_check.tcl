@@ -1,4 +1,4 @@
-#   tclsh prims/finger_check.tcl [CELL...]    CELL is a path such as build/prims/pd_switch_default
+#   tclsh prims/finger_check.tcl [CELL...]    CELL is a path such as build/prims/pd_switch_default or build/driver/txdriver
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
@@ -45,9 +45,10 @@ proc finger::positive {name value} {
     }
 }
 
-# One device line: name, nets, model, then NAME=VALUE parameters
+# One device line: name, nets, model, then NAME=VALUE parameters. A quoted
+# value may hold spaces, as xschem writes the kit's area expressions.
 proc finger::device {line} {
-    set words [regexp -all -inline {\S+} $line]
+    set words [regexp -all -inline {(?:[^\s'"]|'[^']*'|"[^"]*")+} $line]
     if {[llength $words] < 4} {
         error "too few fields"
     }
@@ -66,6 +67,7 @@ proc finger::device {line} {
             error "'$word' is not NAME=VALUE"
         }
         if {[string tolower $name] in {w l nf m}} {
+            regexp {^(['"])(.*)\1$} $value -> quote value
             positive $name $value
         }
         dict set values [string tolower $name] $value
@@ -139,6 +141,8 @@ proc finger::magic_script {cells} {
                 extract no all
                 extract all
                 ext2spice lvs
+                ext2spice hierarchy off
+                ext2spice subcircuit top on
                 ext2spice merge none
                 ext2spice -o [file join $folder $cell.spice]
             } message]} {
@@ -149,6 +153,13 @@ proc finger::magic_script {cells} {
         }
         quit -noprompt
     }]
+}
+
+proc finger::has_subcells {layout} {
+    set channel [open $layout]
+    set text [read $channel]
+    close $channel
+    return [regexp -line {^use } $text]
 }
 
 proc finger::extract {cells scratch} {
@@ -164,10 +175,16 @@ proc finger::extract {cells scratch} {
     }
 
     # Put cells of one name in different Magic sessions, because Magic keeps a
-    # loaded cell in memory and would not read the second file.
+    # loaded cell in memory and would not read the second file. A cell with
+    # subcells gets a session of its own for the same reason.
     set batches [dict create]
+    set blocks 0
     foreach {cell layout folder} $cells {
-        set index [incr seen($cell)]
+        if {[has_subcells $layout]} {
+            set index block[incr blocks]
+        } else {
+            set index [incr seen($cell)]
+        }
         dict lappend batches $index $cell [file normalize $layout] $folder
         file mkdir $folder
     }
@@ -254,14 +271,24 @@ proc finger::distinct {numbers} {
     return [join [lmap number $kept {value $number}] " and "]
 }
 
-# Nets by the cell's port names, every other net as (internal)
-proc finger::terminals {device ports} {
-    return [lmap net [dict get $device nets] {expr {$net in $ports ? $net : "(internal)"}}]
+# Nets by name where both sides know the name (the ports, and the inner
+# nets that the layout labels and the netlist names alike), every other net
+# as (internal)
+proc finger::terminals {device names} {
+    return [lmap net [dict get $device nets] {expr {$net in $names ? $net : "(internal)"}}]
+}
+
+proc finger::nets {netlist} {
+    set nets {}
+    foreach device [dict get $netlist devices] {
+        lappend nets {*}[dict get $device nets]
+    }
+    return [lsort -unique $nets]
 }
 
 # A fet's group: model, gate, drain and source either way round, the rest
-proc finger::fet_key {device ports} {
-    set nets [terminals $device $ports]
+proc finger::fet_key {device names} {
+    set nets [terminals $device $names]
     return [list [dict get $device model] [lindex $nets 1] [lsort [list [lindex $nets 0] [lindex $nets 2]]] [lrange $nets 3 end]]
 }
 
@@ -305,6 +332,14 @@ proc finger::compare {netlist layout} {
         }
     }
 
+    set layout_nets [nets $layout]
+    set names $ports
+    foreach net [nets $netlist] {
+        if {$net in $layout_nets} {
+            lappend names $net
+        }
+    }
+
     # a model with nf on any netlist line is counted in fingers
     set fet_models {}
     foreach device [dict get $netlist devices] {
@@ -331,7 +366,7 @@ proc finger::compare {netlist layout} {
             continue
         }
         set fingers [parameter $device nf 1]
-        set key [fet_key $device $ports]
+        set key [fet_key $device $names]
         dict lappend fets $key [list $name [expr {$copies == 1 ? $fingers : "${fingers}x$copies"}]]
         set width [expr {double([dict get $device values w]) / $fingers}]
         for {set finger 0} {$finger < $fingers * $copies} {incr finger} {
@@ -357,9 +392,9 @@ proc finger::compare {netlist layout} {
             lappend problems "extracted device $name of $model has no drain, gate and source, W or L to compare"
             continue
         }
-        set key [fet_key $device $ports]
+        set key [fet_key $device $names]
         if {![info exists terminals($key)]} {
-            set terminals($key) [terminals $device $ports]
+            set terminals($key) [terminals $device $names]
         }
         lappend found_widths($key) [dict get $device values w]
         lappend found_lengths($key) [dict get $device values l]

@@ -14,6 +14,7 @@ except ImportError as error:
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS_TOOL = os.path.join(ROOT, "prims", "params.tcl")
+BLOCK_TOOL = os.path.join(ROOT, "driver", "params.tcl")
 
 METALS = {"li": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 METAL_NAMES = {number: name for name, number in METALS.items()}
@@ -35,8 +36,24 @@ foreach {name layer} [dict get $spec pins] {
 }
 """
 
+# A file ending in .params is a block's instance file (driver/txdriver.params),
+# read by the driver's reader. It names no primitive or variants, but pins and
+# the inner nets that plain labels may name.
+BLOCK_DECLARATIONS = r"""
+source $env(PIN_CHECK_TOOL)
+if {[catch {driver::read $env(PIN_CHECK_PARAMS)} spec]} {
+    puts stderr $spec
+    exit 1
+}
+puts -
+puts [concat - [dict get $spec nets]]
+foreach {name layer} [dict get $spec pins] {
+    puts "$name $layer"
+}
+"""
 
-Label = namedtuple("Label", "name layer datatype position")
+
+Label = namedtuple("Label", "name layer datatype position port", defaults=(None,))
 
 
 class CheckError(Exception):
@@ -51,9 +68,11 @@ def declarations(params):
         return parameter_files[params]
     if not os.path.exists(params):
         raise CheckError(f"no parameter file {params}")
-    environment = dict(os.environ, PIN_CHECK_TOOL=PARAMS_TOOL, PIN_CHECK_PARAMS=params)
+    block = params.endswith(".params")
+    tool, script = (BLOCK_TOOL, BLOCK_DECLARATIONS) if block else (PARAMS_TOOL, DECLARATIONS)
+    environment = dict(os.environ, PIN_CHECK_TOOL=tool, PIN_CHECK_PARAMS=params)
     try:
-        run = subprocess.run(["tclsh"], input=DECLARATIONS, env=environment,
+        run = subprocess.run(["tclsh"], input=script, env=environment,
                              capture_output=True, text=True)
     except OSError as error:
         raise CheckError(f"cannot run tclsh: {error}")
@@ -62,10 +81,13 @@ def declarations(params):
     lines = run.stdout.splitlines()
     if len(lines) < 2 or any(len(line.split()) != 2 for line in lines[2:]):
         raise CheckError(f"cannot read the pins of {params}: {run.stdout.strip()}")
-    primitive = lines[0].strip()
-    variants = lines[1].split()
+    primitive = None if block else lines[0].strip()
+    variants = None if block else lines[1].split()
+    nets = set(lines[1].split()[1:]) if block else set()
     pins = dict(line.split() for line in lines[2:])
-    parameter_files[params] = (primitive, variants, pins)
+    if not pins:
+        raise CheckError(f"{params} declares no pin")
+    parameter_files[params] = (primitive, variants, pins, nets)
     return parameter_files[params]
 
 
@@ -76,13 +98,22 @@ def describe(layer, datatype):
     return where
 
 
+# The cell with its instances removed, so that only its own shapes are read.
+# A block's subcells carry their own port labels, which are not its pins.
+def alone(layout, name):
+    cell = layout.cell(name)
+    if cell is not None:
+        cell.clear_insts()
+    return cell
+
+
 def read_layout(cell, gds):
     layout = db.Layout()
     try:
         layout.read(gds)
     except RuntimeError as error:
         raise CheckError(f"cannot read {gds}: {error}")
-    top = layout.cell(cell)
+    top = alone(layout, cell)
     if top is None:
         raise CheckError(f"{gds} has no cell {cell}")
 
@@ -110,6 +141,17 @@ def read_layout(cell, gds):
     return layout.dbu, labels, pin_shapes
 
 
+# Magic writes a port's label with a pin shape under it on the pin datatype,
+# and a plain net name (gn on the driver) as text alone. Pin shapes are read
+# on li and the metals only, so a label on any other layer counts as a port.
+def is_port(label, pin_shapes):
+    if label.datatype not in (LABEL, PIN):
+        return False
+    if label.datatype == PIN or label.layer not in METAL_NAMES:
+        return True
+    return under(pin_shapes.get(label.layer), label.position)
+
+
 def on_layer(label, number):
     return label.layer == number and label.datatype in (LABEL, PIN)
 
@@ -121,12 +163,13 @@ def under(region, point):
 
 
 def check(cell, gds, params):
-    primitive, variants, pins = declarations(params)
-    if not any(cell == f"{primitive}_{variant}" for variant in variants):
+    primitive, variants, pins, nets = declarations(params)
+    if primitive is not None and not any(cell == f"{primitive}_{variant}" for variant in variants):
         raise CheckError(f"{cell} is no variant of {primitive} in {params}")
     if not os.path.exists(gds):
         raise CheckError(f"no GDS {gds}, so pins {' '.join(pins)} are unchecked")
     dbu, labels, pin_shapes = read_layout(cell, gds)
+    labels = [label._replace(port=is_port(label, pin_shapes)) for label in labels]
     problems = []
 
     # declared pins
@@ -142,11 +185,15 @@ def check(cell, gds, params):
         if any(not under(pin_shapes.get(number), label.position) for label in placed):
             problems.append(f"pin {name}: label on {layer} without a pin shape ({number}/{PIN}) under it")
 
-    # pins that the declaration lacks
+    # labels that the declaration lacks; a declared inner net may have a
+    # plain label, never a port
     undeclared = {}
     for label in labels:
-        if label.name not in pins and label.datatype in (LABEL, PIN):
-            undeclared.setdefault(label.name, set()).add(describe(label.layer, label.datatype))
+        if label.name in pins or label.datatype not in (LABEL, PIN):
+            continue
+        if label.name in nets and not label.port:
+            continue
+        undeclared.setdefault(label.name, set()).add(describe(label.layer, label.datatype))
     for name in sorted(undeclared):
         problems.append(f"pin {name}: label on {' and '.join(sorted(undeclared[name]))}, not declared")
     for number, region in sorted(pin_shapes.items()):

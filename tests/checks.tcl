@@ -306,6 +306,15 @@ case pin_not_declared {
         pd_switch_default {"pin b: label on met1 (68/5), not declared"}
 }
 
+# b left without its pin shape is a plain label, which a primitive may not have
+case pin_plain_label_not_declared {
+    set path [file join [scratch pin_plain_b] pd_switch_default.gds]
+    lassign [command $::python tests/cases/check_edit_pin.py build/prims/pd_switch_default.gds $path b unpin] code output
+    expect {$code == 0} "cannot edit the GDS: $output"
+    failed [pin_check --params tests/cases/pd_switch_pinundeclared.tcl $path] \
+        pd_switch_default {"pin b: label on met1 (68/5), not declared"}
+}
+
 case pin_missing_gds {
     set folder [scratch pin_no_gds]
     failed [pin_check [file join $folder pd_switch_default.gds]] pd_switch_default {"no GDS" "pins d g s b"}

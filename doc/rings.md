@@ -68,6 +68,27 @@ joined to the tap (both kinds), a ring recorded where none is drawn, a cell with
 recorded, a garbled ring record, a missing layout and a garbled layout. Each must fail
 and name the cell and the place.
 
+### Rings placed in a block
+
+A block such as the driver has no ring of its own but places ring cells as instances.
+For a cell without its own `ring` property the check expands the cell, transforms the
+ring of every direct instance whose cell records one into the block's coordinates, and
+walks it there with the subcells' paint visible, reporting it as for example
+`txdriver/ringn`. The one-net extraction runs on the ring cell itself. It then reads the
+block's instance file (`driver/txdriver.params` for `txdriver`) and requires every device
+instance to lie wholly inside the inner area of a ring of its kind: nfet switches and
+`inv_cc` in a p-tap ring, pfet switches and pfet mirrors in an n-well ring. Resistors and
+capacitors need no ring. `tclsh prims/ring_check.tcl build/driver/txdriver` checks the
+driver, and the check with no argument still covers the ring variants only.
+
+The walk sees the block's own wiring together with the ring, so metal 1 of the block
+that crosses a cut in the ring's metal would hide the cut. The loop is then still closed
+electrically. Which net each ring is on inside the block is left to LVS.
+`tests/driver_checks.tcl` runs the check on the driver and on broken copies: a switch
+moved out of its ring, the n-well ring removed, the hold pfet placed in the p-tap ring,
+the rings drawn without their right side and the rings without contacts. Each must fail
+and name the instance.
+
 ## Planted faults
 
 | fault | the patch | caught by |
@@ -75,5 +96,6 @@ and name the cell and the place.
 | ring_gap | leaves the right side out of every ring that `draw::tap_ring` draws | the ring check, which must say "gap on the right side" |
 | tap_spacing | moves every `pd_switch` tap strip to 0.22 um from the fingers, inside the 0.27 um spacing | `drc` |
 
-Both are `[[fault]]` entries of `signoff/prims.toml` and ran in the same sign-off run,
-which caught both.
+Both are `[[fault]]` entries of `signoff/prims.toml`, and again of
+`signoff/txdriver.toml`, where the ring check runs on the driver's rings and DRC on the
+driver.
