@@ -7,9 +7,9 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims signoff sizing test clean
+.PHONY: all prims driver pictures signoff sizing test clean
 
-all: prims signoff
+all: prims driver signoff
 
 # One rule per primitive variant, generated from the parameter files
 ifneq ($(MAKECMDGOALS),clean)
@@ -22,16 +22,33 @@ build/prims/cells.mk: $(PARAMS) prims/params.tcl
 	awk '{ printf "PRIM_CELLS += %s\nbuild/prims/%s.gds: %s prims/%s.tcl $$(PRIM_TOOLS)\n\ttclsh prims/build.tcl %s %s build/prims\n", $$1, $$1, $$2, $$4, $$2, $$3 }' $@.list > $@
 	rm -f $@.list
 
-prims: $(addprefix build/prims/,$(addsuffix .gds,$(PRIM_CELLS)))
+PRIM_GDS := $(addprefix build/prims/,$(addsuffix .gds,$(PRIM_CELLS)))
 
-signoff: prims
+prims: $(PRIM_GDS)
+
+# The driver: layout from the primitive cells, netlist from the schematic
+driver: build/driver/txdriver.gds build/driver/txdriver.spice
+
+build/driver/txdriver.gds: driver/build.tcl driver/params.tcl driver/txdriver.tcl driver/txdriver.params $(PRIM_GDS)
+	tclsh driver/build.tcl build/driver
+
+build/driver/txdriver.spice: xschem/txdriver.sch xschem/netlist.sh xschem/setup.sh xschem/xschemrc
+	bash xschem/netlist.sh build/driver
+
+# The pictures in doc/txdriver.md, committed with their generators
+pictures: driver
+	bash xschem/picture.sh
+	tclsh driver/picture.tcl build/driver/txdriver.gds doc/txdriver_layout.png
+
+signoff: prims driver
 	signoff run signoff/prims.toml
+	signoff run signoff/txdriver.toml
 
 # The whole sizing study, outside CI; it writes sizing/pick.tcl
 sizing:
 	tclsh sizing/study.tcl build/sizing
 
-test: prims
+test: prims driver
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl
@@ -40,7 +57,11 @@ test: prims
 	tclsh tests/sizing_infra.tcl
 	tclsh tests/sizing_transient.tcl
 	tclsh tests/sizing_study.tcl
+	tclsh tests/driver_layout.tcl
+	tclsh tests/driver_schematic.tcl
+	tclsh tests/driver_checks.tcl
 	signoff run signoff/prims.toml
+	signoff run signoff/txdriver.toml
 
 clean:
 	rm -rf build

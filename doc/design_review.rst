@@ -77,13 +77,15 @@ review and adds its findings here as new rows.
        parameter file, which is the same source as the layout.
      - The finger check compares the finger count in Magic's extraction with the
        generated SPICE, and for the driver also with the xschem netlist.
-     - Covered for the primitives. ``prims/finger_check.tcl`` extracts every
-       variant in Magic and compares each device's fingers and finger width with
-       the generated netlist. In ``tests/checks.tcl``, run by ``make test``, a copy
-       of ``pd_switch_default`` with nf=4 at W=16 fails naming XM1, and so does
-       ``inv_cc_default`` with nf halved on XMNA only.
-
-       open: the driver against its xschem netlist (Primitives)
+     - Covered. ``prims/finger_check.tcl`` extracts every variant in Magic and
+       compares each device's fingers and finger width with the generated netlist.
+       In ``tests/checks.tcl``, run by ``make test``, a copy of
+       ``pd_switch_default`` with nf=4 at W=16 fails naming XM1, and so does
+       ``inv_cc_default`` with nf halved on XMNA only. For the driver it extracts
+       the hierarchical layout flat and compares it with the xschem netlist
+       (``tests/driver_checks.tcl``): a netlist with nf=10 on XMNA at equal W fails,
+       one with a series switch removed fails, and a layout whose gain stage has
+       16 fingers of 2.5 um fails.
    * - DR6
      - medium
      - The CACE datasheet holds its own copy of the limits and conditions. A
@@ -168,7 +170,12 @@ review and adds its findings here as new rows.
        bench starts from the settled disabled state, and the leak bench prints
        ``vout_drop_v`` (the supply minus ``out``, renamed from ``vout_off_v`` in
        the third round) as a row of our own.
-     - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
+     - Partly covered. The hold pfet (instance ``hold``, cell ``pd_switch_hold``,
+       1 um) is in the schematic ``xschem/txdriver.sch`` and in the layout, and
+       the driver's LVS in ``signoff run signoff/txdriver.toml`` matches it
+       (``doc/txdriver.md``).
+
+       open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
        ``vout_drop_v`` row, in the driver's signoff run (The driver)
 
        The second review's case 1 raised the same failure and suggested a

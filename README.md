@@ -11,10 +11,12 @@ Two commands do everything, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: builds every primitive variant and runs the sign-off |
+| `make` | the main job: builds every primitive variant and the driver, and runs both sign-offs |
 | `make test` | builds what is missing, runs the project's tests and the sign-off runs |
 
-`make prims` builds the primitives alone and `make clean` removes `build/`. `make sizing`
+`make prims` builds the primitives alone, `make driver` the driver's layout and its netlist
+from the xschem schematic, and `make clean` removes `build/`. `make pictures` redraws the
+schematic and layout pictures in `doc/` (committed, outside CI). `make sizing`
 runs the driver's sizing study (a few minutes on eight cores, outside CI) and rewrites
 `sizing/pick.tcl`. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
@@ -30,9 +32,10 @@ tcl, patch, KLayout) and checks that the others are present:
 |---|---|
 | `signoff` | the project's sign-off (DRC, LVS, extraction, LEF, the specification) |
 | Magic | drawing the layouts and writing mag, GDS and LEF |
+| xschem | the driver's schematic, netlisted in batch with the kit's xschemrc |
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
 | tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
-| Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`) and its tests |
+| Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`), its tests and the layout picture |
 | patch | the tests' broken copies of our own checks |
 | gnuplot | the sizing study's plots (`make sizing` only) |
 
@@ -42,8 +45,9 @@ plain message when the interpreter cannot import `klayout.db`. Debian's klayout 
 gives `python3` an older module (0.30.8 here) than the one beside `$PYTHON_EXE`
 (0.30.12), so the pin check's tests run it under every Python on PATH that has a module.
 
-`signoff run signoff/prims.toml` judges the primitives. Its last line is the verdict, and
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+`signoff run signoff/prims.toml` judges the primitives and `signoff run signoff/txdriver.toml`
+the driver. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, the one list of what is not met or not built yet.
 
 ## Layout
@@ -51,7 +55,9 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | folder | contents |
 |---|---|
 | `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
-| `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister |
+| `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister and the finger, pin and ring checks |
+| `driver/` | the driver's instance parameters, its layout assembly in Magic Tcl, the plate check and the picture script |
+| `xschem/` | the driver's schematic and its batch netlisting |
 | `benches/` | the ngspice decks that `signoff` runs |
 | `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |

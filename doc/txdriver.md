@@ -1,0 +1,134 @@
+# txdriver: the transmit pre-driver
+
+The driver is a split-gate current-reuse inverter. One nfet and one pfet share the
+output `out`, and each has its own gate. The nfet gate (`gn`) is self-biased through the
+feedback resistor Rf from `out`, as in the thesis's pre-amplifier (section 4.4). The pfet
+gate (`gp`) is DC-biased from a pfet mirror through the bias resistor Rb, and the mirror's
+reference current is set by the res_high_po resistor Rref. Both gates are AC-coupled to
+the input `in` by their own 1 pF MIM capacitor. The stage current then follows
+(VDD - Vsg) / Rref instead of the exponential of the inverter's trip point, which is what
+keeps the gain above 7 dB at ss, 1.62 V and -40 C. The sizes come from the sizing study
+(`doc/sizing.md`, `sizing/pick.tcl`).
+
+![Schematic of the driver](txdriver_schematic.svg)
+
+| port | direction | function |
+|---|---|---|
+| in | input | RF input, driven from a 50 ohm source |
+| out | output | RF output into the PA's input (0.25 pF) |
+| en | input | 1.8 V enable, asserted high |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | ground and substrate |
+
+## Enable
+
+While `en` is high the two series nfet switches connect the gain nfet's source `sn` to
+`vss`, and the reference switch closes the Rref branch. While `en` is low both switches
+are open, a 1 um pfet pulls the mirror's gate `bias` to `vdd` (and Rb takes `gp` with
+it), so the gain pfet is off, and a second 1 um pfet holds `out` at `vdd`. Rf then takes
+`gn` to `vdd` as well, so no node of the block floats. We hold `out` high rather than low
+because a pull-down would put the whole supply across the gain pfet while it is off,
+which leaks over the 2 uA row at ff and 85 C. With `out` high the only device with a
+voltage across it is the open switch below the stacked nfets.
+
+## Devices
+
+| device | size | from |
+|---|---|---|
+| gain nfet | 40 um, 20 fingers of 2 um | `wn` of the pick |
+| gain pfet | 60 um, 20 fingers of 3 um | `wp` of the pick |
+| series switch | 80 um, two 40 um switches of 20 fingers | `wsw` of the pick |
+| mirror reference | 6 um, 2 fingers of 3 um | `wr` of the pick |
+| reference switch | 4 um, 2 fingers | as in the sizing study's candidates |
+| pull-up and hold pfets | 1 um, one finger | as in the sizing study's candidates |
+| Rf, Rref | 10 k, four segments of 0.69 x 4.185 um | `rf` and `rref` of the pick |
+| Rb | 12.5 k, five segments of 0.69 x 4.185 um | `rb` of the pick |
+| coupling capacitors | 1 pF, 22 x 22 um | `cc` of the pick |
+
+Every fet has L = 0.15 um. The sizing study drew the gain pfet with 4 um fingers, and the
+layout has 3 um fingers, because `inv_cc` gives both rows of an inverter the same number
+of fingers. Narrower fingers lower the gate resistance a little and add some drain
+junction. The test `tests/driver_schematic.tcl` compares every W, L and nf of the
+schematic's netlist with `sizing/pick.tcl`, so a pick that moves without the schematic
+fails.
+
+The schematic `xschem/txdriver.sch` holds every device of the layout, with the dummies at
+the ends of the `inv_cc` rows and of the mirror, and the tied-off inverter B and mirror
+output (below). `make driver` writes its netlist to `build/driver/txdriver.spice`.
+
+## Floorplan
+
+![Layout of the driver](txdriver_layout.png)
+
+The two coupling capacitors are stacked on the left, with `in` on a 2 um metal 3 strip
+along their bottom plates. The bottom plate (metal 3) of each MIM capacitor faces `in`
+and the top plate (metal 4) faces the gate, so the plate's parasitic capacitance to the
+substrate loads the 50 ohm source and not the gate. The top plates run on metal 4 straight
+over the guard ring to the gate straps of `inv_cc`, whose rows sit at the height where the
+two capacitors meet. The via stacks from metal 4 down to metal 1 are inside the ring,
+because metal 3 must keep 1.34 um from a MIM plate (capm.11). `out` leaves the output bus
+of `inv_cc` on a 1.4 um wide metal 4 strip over the gain devices to the right edge. The
+feedback resistor sits to the right of the inverter, joined to the nfet strap's right end
+and to the output bus.
+
+The gain stage and its three nfet switches share one p-tap ring (`ringn`). The switches
+lie below the inverter, and their drains reach the inverter's source bus on a metal 2
+plate. The pfets of the bias (mirror, pull-up and hold) sit in an n-well ring (`ringp`)
+above it. The resistors need no ring, and each has its own substrate strip tied to the
+p-tap ring.
+
+`inv_cc` has its pfet row inside the p-tap ring, together with its nfet row. Its rows
+are wired together between them on metal 1 (the gate straps) and on metal 2 and 3 (the
+drain strips and output buses), and the rings are metal 1 loops, so an n-well ring around
+the pfet row alone would cut the gate straps. The pfet row keeps its own n-tap strip on
+its far side, inside the n-well of the cell.
+
+| instance | cell | function |
+|---|---|---|
+| `gain` | `inv_cc_gain` | inverter A is the gain stage; inverter B is tied off |
+| `switch1` | `pd_switch_gain` | first half of the series switch between `sn` and `vss` |
+| `switch2` | `pd_switch_gain` | second half of the series switch |
+| `refswitch` | `pd_switch_ref` | switch in the reference branch, below Rref |
+| `mirror` | `mirror_bias` | the reference is the diode that sets `bias`; the output device is tied off |
+| `pullup` | `pd_switch_hold` | pulls `bias` to `vdd` while `en` is low |
+| `hold` | `pd_switch_hold` | holds `out` at `vdd` while `en` is low |
+| `rf` | `res_fb_default` | feedback resistor Rf from `out` to `gn` |
+| `rb` | `res_fb_bias` | bias resistor Rb from `bias` to `gp` |
+| `rref` | `res_fb_default` | reference resistor Rref from `bias` to the reference switch |
+| `ccn` | `cap_mim_default` | coupling capacitor from `in` to `gn` |
+| `ccp` | `cap_mim_default` | coupling capacitor from `in` to `gp` |
+| `ringn` | `ring_ptap_gain` | p-tap ring around the gain stage and the nfet switches |
+| `ringp` | `ring_nwell_bias` | n-well ring around the bias pfets |
+
+The instance parameters are in `driver/txdriver.params`, apart from the schematic, so that
+LVS ties the two. Each instance must equal a named variant in `params/`, which makes it a
+cell of the primitives' sign-off, and a test checks that. The placement and wiring are in
+`driver/txdriver.tcl`.
+
+## Tied-off devices
+
+Inverter B of `inv_cc` and the mirror's output device have no function in the driver. Both
+are drawn at the least size that their primitive allows. Inverter B has one finger pair
+in each row (4 um of nfet and 6 um of pfet). Its nfet gate is on `vss` and its drain on
+`vdd`, and its pfet has gate, drain and source on `vdd`, so neither device conducts and
+no node floats. The mirror runs at a ratio of one, and its output device has its drain on
+its source (`vdd`), so it carries no current. B costs two finger pitches over the height
+of `inv_cc` (0.86 x 10.19 um, 8.8 um2) and the mirror's output 0.74 x 5.98 um (4.4 um2),
+from the cell widths with one more pair. The mirror's tie to `vdd` widens the n-well ring
+by about 1 um (7 um2).
+
+## Checks on the driver
+
+| check | command | what it proves |
+|---|---|---|
+| DRC, LVS, extraction, LEF | `signoff run signoff/txdriver.toml` | the kit's rules, the layout against the xschem netlist with W and L |
+| fingers | `tclsh prims/finger_check.tcl build/driver/txdriver` | finger counts and widths against the xschem netlist (DR5) |
+| pins | `prims/pin_check.py --params driver/txdriver.params build/driver/txdriver.gds` | each port on its declared layer |
+| rings | `tclsh prims/ring_check.tcl build/driver/txdriver` | both rings closed in place, every fet group inside a ring of its kind |
+| plates | `tclsh driver/plate_check.tcl` | each MIM capacitor's bottom plate on `in` |
+
+## Figures
+
+The supply current, the area and the checks above come from the sign-off run named below.
+The gain after extraction and the other rows of the specification are measured in the
+next steps, and each stands in `signoff/pending` until its bench exists.
