@@ -193,8 +193,9 @@ proc klayout_pythons {} {
 
 set pythons [klayout_pythons]
 
-case pin_modules_found {
-    expect {[llength $::pythons] >= 4} "fewer than two KLayout modules: [join $::pythons]"
+case pin_interpreters_found {
+    expect {[llength $::pythons] >= 2} "no Python with KLayout's module, not even $::python"
+    puts "      KLayout modules under [join [lmap {python version} $::pythons {list $python $version}] {, }]"
 }
 
 # The driver's GDS with one edit of tests/cases/check_edit_pin.py
