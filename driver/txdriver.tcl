@@ -179,9 +179,16 @@ proc txdriver::gain_ties {} {
     set column_top [expr {[top gain vdd] + 0.8}]
     wire m1 $column_left [lindex $outb 1] $column_right $column_top
     via_stack m1 m2 [list $column_left [expr {$column_top - 0.6}] $column_right $column_top]
-    set ring_bottom [expr {[bottom ringp ring]}]
-    wire m2 $column_left [expr {$column_top - 0.6}] $column_right [expr {$ring_bottom + 0.5}]
-    via_stack m1 m2 [list $column_left $ring_bottom $column_right [expr {$ring_bottom + 0.5}]]
+
+    # The gain pfet's sources reach vdd on a metal 2 plate over the whole sp
+    # bus, up to the n-well ring. Fed from the bus's end alone they sat about
+    # 10 mV further from vdd than the mirror reference's source, which cost
+    # 10 % of the stage current and degenerated the pfet.
+    set sp [terminal gain sp]
+    set ring [terminal ringp ring]
+    via_stack m1 m2 [list [expr {[lindex $sp 0] + 0.07}] [lindex $sp 1] [expr {[lindex $sp 2] - 0.08}] [lindex $sp 3]]
+    wire m2 [lindex $ring 0] [lindex $sp 1] $column_right [lindex $ring 3]
+    via_stack m1 m2 [list [lindex $ring 0] [lindex $ring 1] $column_right [lindex $ring 3]]
 }
 
 # out: metal 4 over the output bus, on to the feedback resistor's far end on

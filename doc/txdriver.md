@@ -71,6 +71,14 @@ of `inv_cc` on a 1.4 um wide metal 4 strip over the gain devices to the right ed
 feedback resistor sits to the right of the inverter, joined to the nfet strap's right end
 and to the output bus.
 
+The gain pfet's sources are fed from `vdd` by a metal 2 plate over the whole `sp` bus of
+`inv_cc`, which runs up over the p-tap ring to the n-well ring. The stage current is a
+mirror of the reference, so the gain pfet's source must sit as close to `vdd` as the
+reference's. Fed from one end of the bus alone, the fingers' sources sat 9 to 14 mV
+below `vdd` against 2.4 mV for the reference, and the stage drew 0.825 mA at tt instead of
+0.862 mA (`signoff sim signoff/txdriver.toml op --corner tt` on the extraction, before
+and after the plate at commit `862f236` and the next one).
+
 The gain stage and its three nfet switches share one p-tap ring (`ringn`). The switches
 lie below the inverter, and their drains reach the inverter's source bus on a metal 2
 plate. The pfets of the bias (mirror, pull-up and hold) sit in an n-well ring (`ringp`)
