@@ -74,10 +74,13 @@ and to the output bus.
 The gain pfet's sources are fed from `vdd` by a metal 2 plate over the whole `sp` bus of
 `inv_cc`, which runs up over the p-tap ring to the n-well ring. The stage current is a
 mirror of the reference, so the gain pfet's source must sit as close to `vdd` as the
-reference's. Fed from one end of the bus alone, the fingers' sources sat 9 to 14 mV
-below `vdd` against 2.4 mV for the reference, and the stage drew 0.825 mA at tt instead of
-0.862 mA (`signoff sim signoff/txdriver.toml op --corner tt` on the extraction, before
-and after the plate at commit `862f236` and the next one).
+reference's. When the bus was fed from its right end alone (commit `a818fa4`), the
+operating point of the extraction at tt put the fingers' sources 9 to 14 mV below `vdd`,
+against 2.4 mV for the reference's, and the stage drew 0.825 mA. With the plate
+(commit `1a3383c`) the sources sit 2.6 to 6.6 mV below `vdd` and the stage draws
+0.862 mA. Both currents are from `signoff sim signoff/txdriver.toml op --corner tt`. The
+difference that remains comes from the source contacts, which two fingers share inside
+the row and one finger uses at each end.
 
 The gain stage and its three nfet switches share one p-tap ring (`ringn`). The switches
 lie below the inverter, and their drains reach the inverter's source bus on a metal 2
