@@ -85,7 +85,11 @@ review and adds its findings here as new rows.
        the hierarchical layout flat and compares it with the xschem netlist
        (``tests/driver_checks.tcl``): a netlist with nf=10 on XMNA at equal W fails,
        one with a series switch removed fails, and a layout whose gain stage has
-       16 fingers of 2.5 um fails.
+       16 fingers of 2.5 um fails. Because signoff's LVS does not compare
+       resistor bodies, the check also compares the W and L of every other device
+       one for one: a netlist with one feedback resistor segment 5 um long, or a
+       coupling capacitor 20 um wide, fails (``tests/driver_checks.tcl``, and
+       ``tests/checks.tcl`` for ``res_fb_default`` and ``cap_mim_default``).
    * - DR6
      - medium
      - The CACE datasheet holds its own copy of the limits and conditions. A

@@ -303,6 +303,11 @@ proc finger::parameter {device name default} {
     return [lookup [dict get $device values] $name $default]
 }
 
+# W and L of a device other than a fet, - where it gives none
+proc finger::size_of {device} {
+    return [list [parameter $device w -] [parameter $device l -]]
+}
+
 proc finger::devices_named {names} {
     if {[llength $names] == 1} {
         return "device [lindex $names 0]"
@@ -359,6 +364,9 @@ proc finger::compare {netlist layout} {
         if {$model ni $fet_models} {
             dict lappend others $model $name
             dict set expected $model [expr {[lookup $expected $model 0] + $copies}]
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                lappend other_sizes($model) [size_of $device]
+            }
             continue
         }
         if {[llength [dict get $device nets]] < 3 || ![dict exists $device values w] || ![dict exists $device values l]} {
@@ -382,6 +390,9 @@ proc finger::compare {netlist layout} {
         set model [dict get $device model]
         if {$model ni $fet_models} {
             dict set found $model [expr {[lookup $found $model 0] + [parameter $device m 1]}]
+            for {set copy 0} {$copy < [parameter $device m 1]} {incr copy} {
+                lappend found_other_sizes($model) [size_of $device]
+            }
             continue
         }
         if {[parameter $device nf 1] != 1 || [parameter $device m 1] != 1} {
@@ -430,6 +441,22 @@ proc finger::compare {netlist layout} {
         set layout_count [lookup $found $model 0]
         if {$count != $layout_count} {
             lappend problems "[devices_named $names]: $count of $model in the netlist, $layout_count in the layout"
+            continue
+        }
+
+        # the same W and L one for one, because LVS does not compare resistor bodies
+        foreach axis {0 1} letter {W L} {
+            set expected_sizes [lmap size $other_sizes($model) {lindex $size $axis}]
+            set found_sizes [lmap size $found_other_sizes($model) {lindex $size $axis}]
+            if {[lsearch -exact [concat $expected_sizes $found_sizes] -] >= 0} {
+                if {[lsort $expected_sizes] ne [lsort $found_sizes]} {
+                    lappend problems "[devices_named $names]: $letter given on some $model devices only"
+                }
+                continue
+            }
+            if {![same $expected_sizes $found_sizes]} {
+                lappend problems "[devices_named $names]: $letter [distinct $expected_sizes] in the netlist, [distinct $found_sizes] in the layout"
+            }
         }
     }
     dict for {model count} $found {

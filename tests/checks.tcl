@@ -100,6 +100,17 @@ case finger_width_per_finger {
     failed [finger_check $path] pd_switch_default {"device XM1: finger width 2.5 in the netlist, 2 in the layout"}
 }
 
+# one segment of the resistor longer in the netlist than in the layout
+case finger_resistor_length {
+    set path [copy_cell finger_res_length res_fb_default {mag spice} {{^(XR2 .* )l=4\.185$} {\1l=5}}]
+    failed [finger_check $path] res_fb_default {"XR1, XR2, XR3, XR4: L 4.185 and 5 in the netlist, 4.185 in the layout"}
+}
+
+case finger_capacitor_length {
+    set path [copy_cell finger_cap_length cap_mim_default {mag spice} {{ l=22$} { l=20}}]
+    failed [finger_check $path] cap_mim_default {"device XC1: L 20 in the netlist, 22 in the layout"}
+}
+
 case finger_missing_netlist {
     set path [copy_cell no_netlist pd_switch_default {mag}]
     failed [finger_check $path] pd_switch_default {"no netlist"}

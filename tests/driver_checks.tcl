@@ -327,6 +327,21 @@ case finger_switch_removed {
     fails_with [finger_check $path] txdriver {"device XMSW1: nf 20 in the netlist, 40 fingers in the layout"}
 }
 
+# signoff's LVS does not compare resistor bodies, so the finger check does
+case finger_resistor_segment_longer {
+    set path [schematic_copy rf_longer {{^(XRf2 .*\m)L=4\.185\M} {\1L=5.0}}]
+    fails_with [finger_check $path] txdriver {
+        "XRf2" ": L 4.185 and 5 in the netlist, 4.185 in the layout"
+    }
+}
+
+case finger_capacitor_narrower {
+    set path [schematic_copy ccn_narrower {{^(XCCN .*\m)W=22\M} {\1W=20}}]
+    fails_with [finger_check $path] txdriver {
+        "XCCN" ": W 20 and 22 in the netlist, 22 in the layout"
+    }
+}
+
 case finger_gain_fingers_in_the_layout {
     set copy [driver_copy tests/cases/driver_check_gain_fingers.patch]
     file copy -force $::driver.spice [file join $copy build driver txdriver.spice]

@@ -133,7 +133,7 @@ by about 1 um (7 um2).
 | check | command | what it proves |
 |---|---|---|
 | DRC, LVS, extraction, LEF | `signoff run signoff/txdriver.toml` | the kit's rules, the layout against the xschem netlist with W and L |
-| fingers | `tclsh prims/finger_check.tcl build/driver/txdriver` | finger counts and widths against the xschem netlist (DR5) |
+| fingers | `tclsh prims/finger_check.tcl build/driver/txdriver` | finger counts and widths against the xschem netlist (DR5), and the W and L of every resistor segment and capacitor, which signoff's LVS does not compare for resistors |
 | pins | `prims/pin_check.py --params driver/txdriver.params build/driver/txdriver.gds` | each port on its declared layer |
 | rings | `tclsh prims/ring_check.tcl build/driver/txdriver` | both rings closed in place, every fet group inside a ring of its kind |
 | plates | `tclsh driver/plate_check.tcl` | each MIM capacitor's bottom plate on `in` |
