@@ -80,7 +80,9 @@ against 2.4 mV for the reference's, and the stage drew 0.825 mA. With the plate
 (commit `1a3383c`) the sources sit 2.6 to 6.6 mV below `vdd` and the stage draws
 0.862 mA. Both currents are from `signoff sim signoff/txdriver.toml op --corner tt`. The
 difference that remains comes from the source contacts, which two fingers share inside
-the row and one finger uses at each end.
+the row and one finger uses at each end. As a check by hand, the fingers' sources moved
+by about 6.9 mV on average and the gain pfet has a gm/Id of 6.4 per volt at tt (from the
+schematic's operating point), which predicts 4.4 % more current, against 4.5 % seen.
 
 The gain stage and its three nfet switches share one p-tap ring (`ringn`). The switches
 lie below the inverter, and their drains reach the inverter's source bus on a metal 2
@@ -140,6 +142,33 @@ by about 1 um (7 um2).
 
 ## Figures
 
-The supply current, the area and the checks above come from the sign-off run named below.
+The figures below come from the CI run of `.ci/run` at commit `aaf7aff` (2026-12-22),
+under `taskset -c 0,1` with an empty HOME, where `signoff run signoff/txdriver.toml`
+passed DRC, LVS, extraction and LEF and caught both planted faults (`ring_gap` through
+the ring check on the driver, `tap_spacing` through DRC). The verdict is SIGNOFF OPEN,
+open only on the rows whose benches are not built yet (`signoff/pending`).
+
+| figure | value | limit | source |
+|---|---|---|---|
+| supply current, tt, 1.8 V, 27 C, extracted | 0.862 mA | at most 3 mA | `op.idd_ma` of the sign-off run |
+| supply current, tt, schematic | 0.919 mA | | `signoff sim signoff/txdriver.toml op --schematic --corner tt` |
+| area | 2484 um2 (54.1 x 45.9 um) | stretch row | `txdriver.area_um2` of the sign-off run |
+
+The sizing study predicted 0.869 mA at tt. The schematic draws 6 % more, most of it
+because its gain pfet has 3 um fingers where the study had 4 um. The extraction draws
+6 % less than the schematic, and about half of that is Rref, which extraction reads about
+5 % high (`doc/res_fb.md`). Both come from copies of the schematic's netlist run the same
+way as the schematic figure above, outside CI:
+
+| copy of the schematic | supply current, tt |
+|---|---|
+| as drawn | 0.919 mA |
+| gain pfet as 15 fingers of 4 um | 0.883 mA |
+| Rref segments 4.42 um long instead of 4.185 um (4.4 % more resistance) | 0.892 mA |
+
+The two coupling capacitors take 993 um2 of the area, and the two tied-off devices about
+20 um2. The floorplan leaves about 30 x 13 um free below the gain stage and to the right
+of the lower capacitor, which a later revision can use.
+
 The gain after extraction and the other rows of the specification are measured in the
 next steps, and each stands in `signoff/pending` until its bench exists.
