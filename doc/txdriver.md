@@ -126,8 +126,9 @@ in each row (4 um of nfet and 6 um of pfet). Its nfet gate is on `vss` and its d
 `vdd`, and its pfet has gate, drain and source on `vdd`, so neither device conducts and
 no node floats. The mirror runs at a ratio of one, and its output device has its drain on
 its source (`vdd`), so it carries no current. B costs two finger pitches over the height
-of `inv_cc` (0.86 x 10.19 um, 8.8 um2) and the mirror's output 0.74 x 5.98 um (4.4 um2),
-from the cell widths with one more pair. The mirror's tie to `vdd` widens the n-well ring
+of `inv_cc` (0.86 x 10.19 um, 8.8 um2) and the mirror's output 0.74 x 5.98 um (4.4 um2).
+Each is what one more pair of B, or one more step of the mirror's ratio, adds to the
+width of the cell. The mirror's tie to `vdd` widens the n-well ring
 by about 1 um (7 um2).
 
 ## Checks on the driver
