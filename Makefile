@@ -5,7 +5,7 @@ PDK ?= sky130A
 export PDK
 
 PARAMS := $(sort $(wildcard params/*.tcl))
-PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
+PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
 .PHONY: all prims driver pictures signoff sizing test clean
 
@@ -29,7 +29,7 @@ prims: $(PRIM_GDS)
 # The driver: layout from the primitive cells, netlist from the schematic
 driver: build/driver/txdriver.gds build/driver/txdriver.spice
 
-build/driver/txdriver.gds: driver/build.tcl driver/params.tcl driver/txdriver.tcl driver/txdriver.params $(PRIM_GDS)
+build/driver/txdriver.gds: driver/build.tcl driver/params.tcl driver/txdriver.tcl driver/txdriver.params prims/kit.tcl $(PRIM_GDS)
 	tclsh driver/build.tcl build/driver
 
 build/driver/txdriver.spice: xschem/txdriver.sch xschem/netlist.sh xschem/setup.sh xschem/xschemrc

@@ -6,6 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here params.tcl]
+source [file join $root prims kit.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -19,14 +20,8 @@ if {[llength $argv] != 1} {
 set folder [file normalize [lindex $argv 0]]
 set prims [file join $root build prims]
 
-foreach name {PDK_ROOT PDK} {
-    if {![info exists env($name)]} {
-        fail "txdriver: $name is not set"
-    }
-}
-set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-if {![file exists $rcfile]} {
-    fail "txdriver: no Magic set-up for kit $env(PDK) at $rcfile"
+if {[catch {kit::magicrc} rcfile]} {
+    fail "txdriver: $rcfile"
 }
 if {[catch {driver::read [file join $here txdriver.params]} spec]} {
     fail $spec

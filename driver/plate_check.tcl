@@ -7,6 +7,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root prims kit.tcl]
 
 namespace eval plates {
     variable model sky130_fd_pr__cap_mim_m3_1
@@ -15,16 +16,7 @@ namespace eval plates {
 
 # Flat extraction of a layout into the folder given; returns the netlist path
 proc plates::extract {layout folder} {
-    global env
-    foreach name {PDK_ROOT PDK} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-    if {![file exists $rcfile]} {
-        error "no Magic set-up for kit $env(PDK) at $rcfile"
-    }
+    set rcfile [kit::magicrc]
     if {![file exists $layout.mag]} {
         error "no layout $layout.mag"
     }

@@ -7,6 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
 source [file join $here netlist.tcl]
+source [file join $here kit.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -54,14 +55,8 @@ set cell [params::cell_name $spec $variant]
 if {![file exists [file join $here $primitive.tcl]]} {
     fail "$file: no generator prims/$primitive.tcl for primitive '$primitive'"
 }
-foreach name {PDK_ROOT PDK} {
-    if {![info exists env($name)]} {
-        fail "$file: $cell: $name is not set"
-    }
-}
-set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-if {![file exists $rcfile]} {
-    fail "$file: $cell: no Magic set-up for kit $env(PDK) at $rcfile"
+if {[catch {kit::magicrc} rcfile]} {
+    fail "$file: $cell: $rcfile"
 }
 
 set folder [file normalize $folder]

@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here params.tcl]
+source [file join $here kit.tcl]
 
 namespace eval finger {
     variable root [file dirname $here]
@@ -163,16 +164,7 @@ proc finger::has_subcells {layout} {
 }
 
 proc finger::extract {cells scratch} {
-    global env
-    foreach name {PDK_ROOT PDK} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-    if {![file exists $rcfile]} {
-        error "no Magic set-up for kit $env(PDK) at $rcfile"
-    }
+    set rcfile [kit::magicrc]
 
     # Put cells of one name in different Magic sessions, because Magic keeps a
     # loaded cell in memory and would not read the second file. A cell with

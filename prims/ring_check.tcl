@@ -22,6 +22,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here params.tcl]
+source [file join $here kit.tcl]
 source [file join $root driver params.tcl]
 
 namespace eval ring_check {
@@ -232,8 +233,7 @@ proc ring_check::script {cells scratch} {
 }
 
 # Run Magic on a group of cells; the output, or an error with its tail
-proc ring_check::magic {cells folder} {
-    set rcfile [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc]
+proc ring_check::magic {cells folder rcfile} {
     file mkdir $folder
     set script [file join $folder check.tcl]
     set channel [open $script w]
@@ -390,11 +390,9 @@ proc ring_check::run {cells {params ""}} {
         return $failed
     }
 
-    foreach name {PDK_ROOT PDK} {
-        if {![info exists ::env($name)]} {
-            puts "FAIL every cell: $name is not set"
-            return [expr {$failed + [llength $present]}]
-        }
+    if {[catch {kit::magicrc} rcfile]} {
+        puts "FAIL every cell: $rcfile"
+        return [expr {$failed + [llength $present]}]
     }
 
     # A cell with subcells gets a Magic session of its own, so that its
@@ -420,7 +418,7 @@ proc ring_check::run {cells {params ""}} {
     set index 0
     set broken {}
     foreach session $sessions {
-        if {[catch {magic $session [file join $scratch [incr index]]} message]} {
+        if {[catch {magic $session [file join $scratch [incr index]] $rcfile} message]} {
             foreach path $session {
                 puts "FAIL [file tail $path]: $message"
                 incr failed

@@ -59,15 +59,6 @@ proc copy_cell {name cell views {edits {}}} {
     return [file join $folder $cell]
 }
 
-proc failed {result cell words} {
-    lassign $result code output
-    expect {$code == 1} "exit code $code, not 1: $output"
-    expect {[regexp -line "^FAIL $cell: (.*)$" $output -> message]} "no FAIL line for $cell: $output"
-    foreach word $words {
-        expect {[string first $word $message] >= 0} "message does not name '$word': $output"
-    }
-}
-
 proc passed_every_cell {result} {
     lassign $result code output
     expect {$code == 0} "exit code $code: $output"
@@ -171,34 +162,7 @@ case finger_layout_not_extracted {
 
 # Pin check
 
-# Every Python 3 on PATH, and the one chosen, that imports KLayout's module,
-# one for each module: a list of python and module version
-proc klayout_pythons {} {
-    set candidates [list $::python]
-    foreach folder [split $::env(PATH) :] {
-        foreach path [lsort [glob -nocomplain -directory $folder python3 python3.*]] {
-            if {[regexp {/python3(\.[0-9]+)?$} $path] && [file executable $path]} {
-                lappend candidates $path
-            }
-        }
-    }
-    set probe {import os, klayout.db as db; print(db.__version__, os.path.realpath(db.__file__))}
-    set modules {}
-    set found {}
-    foreach candidate $candidates {
-        if {[catch {exec $candidate -c $probe 2>/dev/null} output] || [llength $output] != 2} {
-            continue
-        }
-        lassign $output version module
-        if {$module ni $modules} {
-            lappend modules $module
-            lappend found $candidate $version
-        }
-    }
-    return $found
-}
-
-set pythons [klayout_pythons]
+set pythons [klayout_pythons $::python]
 
 case pin_interpreters_found {
     expect {[llength $::pythons] >= 2} "no Python with KLayout's module, not even $::python"

@@ -38,17 +38,6 @@ proc says {result code lines} {
     }
 }
 
-# The FAIL line of a cell must hold every one of the messages
-proc fails_with {result cell messages} {
-    lassign $result status output
-    expect {$status == 1} "exit code $status, not 1: $output"
-    expect {[regexp -line "^FAIL $cell: (.*)$" $output -> line]} "no FAIL line for $cell: $output"
-    foreach message $messages {
-        expect {[string first $message $line] >= 0} "no '$message' in: $output"
-    }
-    return $line
-}
-
 # A fresh folder for one case
 proc scratch {name} {
     set path [file join $::folder $name]
@@ -106,14 +95,14 @@ case ring_switch_outside_its_ring {
     set copy [driver_copy tests/cases/driver_check_switch_outside.patch]
     set result [copy_ring_check $copy]
     says $result 1 {"PASS txdriver/ringn" "PASS txdriver/ringp"}
-    fails_with $result txdriver {"refswitch (nfet pd_switch) at (46.2, 10.94) to (47.35, 14.91) um is not inside a ptap ring"}
+    failed $result txdriver {"refswitch (nfet pd_switch) at (46.2, 10.94) to (47.35, 14.91) um is not inside a ptap ring"}
 }
 
 case ring_pfets_without_ring {
     set copy [driver_copy tests/cases/driver_check_no_ringp.patch]
     set result [copy_ring_check $copy]
     says $result 1 {"PASS txdriver/ringn"}
-    fails_with $result txdriver {
+    failed $result txdriver {
         "mirror (pfet mirror) at (35.32, 32.86) to (38.67, 38.835) um is not inside an nwell ring"
         "pullup (pfet pd_switch) at (39.72, 32.86) to (40.8, 36.035) um is not inside an nwell ring"
         "hold (pfet pd_switch) at (40.92, 32.86) to (42, 36.035) um is not inside an nwell ring"
@@ -125,7 +114,7 @@ case ring_pfet_in_ptap_ring {
     set copy [driver_copy tests/cases/driver_check_hold_in_ptap.patch]
     set result [copy_ring_check $copy]
     says $result 1 {"PASS txdriver/ringn" "PASS txdriver/ringp"}
-    fails_with $result txdriver {"hold (pfet pd_switch) at (43.42, 20.76) to (44.5, 23.935) um is inside ptap ring ringn, not inside an nwell ring"}
+    failed $result txdriver {"hold (pfet pd_switch) at (43.42, 20.76) to (44.5, 23.935) um is inside ptap ring ringn, not inside an nwell ring"}
 }
 
 # The ring primitives and variants that the driver places
@@ -146,8 +135,8 @@ case ring_gap_in_the_driver {
     set copy [driver_copy tests/faults/ring_gap.patch [ring_variants]]
     set result [copy_ring_check $copy]
     says $result 1 {"PASS txdriver"}
-    fails_with $result txdriver/ringn {"tap gap on the right side from (45.55, 13.55) to (45.55, 31.05) um"}
-    fails_with $result txdriver/ringp {"tap gap on the right side from (43.55, 32.65) to (43.55, 39.55) um"}
+    failed $result txdriver/ringn {"tap gap on the right side from (45.55, 13.55) to (45.55, 31.05) um"}
+    failed $result txdriver/ringp {"tap gap on the right side from (43.55, 32.65) to (43.55, 39.55) um"}
 }
 
 # Closed loops that are not joined: the walk passes, the ring cell's own
@@ -157,41 +146,14 @@ case ring_metal_off_the_tap_in_the_driver {
     set result [copy_ring_check $copy]
     says $result 1 {"PASS txdriver"}
     foreach ring {ringn ringp} {
-        set line [fails_with $result txdriver/$ring {"tap and metal are 2 nets, not one"}]
+        set line [failed $result txdriver/$ring {"tap and metal are 2 nets, not one"}]
         expect {[string first "gap" $line] < 0} "a gap reported where the loops are whole: $line"
     }
 }
 
 # Pin check
 
-# Every Python 3 on PATH, and the one chosen, that imports KLayout's module,
-# one for each module: a list of python and module version
-proc klayout_pythons {} {
-    set candidates [list $::python]
-    foreach folder [split $::env(PATH) :] {
-        foreach path [lsort [glob -nocomplain -directory $folder python3 python3.*]] {
-            if {[regexp {/python3(\.[0-9]+)?$} $path] && [file executable $path]} {
-                lappend candidates $path
-            }
-        }
-    }
-    set probe {import os, klayout.db as db; print(db.__version__, os.path.realpath(db.__file__))}
-    set modules {}
-    set found {}
-    foreach candidate $candidates {
-        if {[catch {exec $candidate -c $probe 2>/dev/null} output] || [llength $output] != 2} {
-            continue
-        }
-        lassign $output version module
-        if {$module ni $modules} {
-            lappend modules $module
-            lappend found $candidate $version
-        }
-    }
-    return $found
-}
-
-set pythons [klayout_pythons]
+set pythons [klayout_pythons $::python]
 
 case pin_interpreters_found {
     expect {[llength $::pythons] >= 2} "no Python with KLayout's module, not even $::python"
@@ -205,6 +167,19 @@ proc edited {python name arguments} {
     lassign [command $python tests/cases/check_edit_pin.py $::driver.gds $path {*}$arguments] code output
     expect {$code == 0} "cannot edit the GDS: $output"
     return $path
+}
+
+# A copy of driver/txdriver.params with one line edited, which must match once
+proc params_copy {name pattern replacement} {
+    set channel [open driver/txdriver.params]
+    set text [read $channel]
+    close $channel
+    expect {[regsub -line $pattern $text $replacement text] == 1} "'$pattern' is not in driver/txdriver.params"
+    set params [file join [scratch $name] txdriver.params]
+    set channel [open $params w]
+    puts -nonewline $channel $text
+    close $channel
+    return $params
 }
 
 proc pin_cases {python version} {
@@ -231,44 +206,29 @@ proc pin_cases {python version} {
 
     case "pin_on_other_layer $under" [list apply {{python} {
         set path [edited $python pin_moved {en move met3}]
-        fails_with [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
+        failed [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
             {"pin en: label on met3 (70/5), declared on met2"}
     }} $python]
 
     case "pin_declared_missing $under" [list apply {{python} {
         set path [edited $python pin_missing {out unlabel}]
-        fails_with [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
+        failed [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
             {"pin out: no label, declared on met4"}
     }} $python]
 
     # en left out of a copy of the instance file
     case "pin_port_not_declared $under" [list apply {{python} {
         built
-        set channel [open driver/txdriver.params]
-        set text [read $channel]
-        close $channel
-        expect {[regsub -line {^pin\s+en\s+met2\s*$} $text {} text] == 1} "no 'pin en met2' in driver/txdriver.params"
-        set params [file join [scratch pin_undeclared] txdriver.params]
-        set channel [open $params w]
-        puts -nonewline $channel $text
-        close $channel
-        fails_with [command $python prims/pin_check.py --params $params $::driver.gds] txdriver \
+        set params [params_copy pin_undeclared {^pin\s+en\s+met2\s*$} {}]
+        failed [command $python prims/pin_check.py --params $params $::driver.gds] txdriver \
             {"pin en: label on met2 (69/5), not declared"}
     }} $python]
 
     # the inner nets left out of a copy of the instance file
     case "pin_plain_label_not_declared $under" [list apply {{python} {
         built
-        set channel [open driver/txdriver.params]
-        set text [read $channel]
-        close $channel
-        expect {[regsub -line {^net\s+gn gp sn bias rs\s*$} $text {net gn gp sn bias} text] == 1} \
-            "no 'net gn gp sn bias rs' in driver/txdriver.params"
-        set params [file join [scratch pin_net_undeclared] txdriver.params]
-        set channel [open $params w]
-        puts -nonewline $channel $text
-        close $channel
-        fails_with [command $python prims/pin_check.py --params $params $::driver.gds] txdriver \
+        set params [params_copy pin_net_undeclared {^net\s+gn gp sn bias rs\s*$} {net gn gp sn bias}]
+        failed [command $python prims/pin_check.py --params $params $::driver.gds] txdriver \
             {"pin rs: label on met2 (69/5), not declared"}
     }} $python]
 
@@ -278,7 +238,7 @@ proc pin_cases {python version} {
         set path [file join [scratch pin_gn_port] txdriver.gds]
         lassign [command $python tests/cases/driver_check_labels.py port $::driver.gds $path gn] code output
         expect {$code == 0} "cannot make gn a port: $output"
-        set line [fails_with [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
+        set line [failed [command $python prims/pin_check.py --params driver/txdriver.params $path] txdriver \
                       {"pin gn: label on met4 (71/5), not declared"}]
         expect {[string first gp $line] < 0} "reports gp, which is still plain: $line"
     }} $python]
@@ -315,7 +275,7 @@ case finger_driver_passes {
 
 case finger_gain_nf_halved_at_equal_width {
     set path [schematic_copy nf_halved {{^(XMNA .*\m)nf=20\M} {\1nf=10}}]
-    set line [fails_with [finger_check $path] txdriver {
+    set line [failed [finger_check $path] txdriver {
         "device XMNA: nf 10 in the netlist, 20 fingers in the layout"
         "device XMNA: finger width 4 in the netlist, 2 in the layout"
     }]
@@ -324,20 +284,20 @@ case finger_gain_nf_halved_at_equal_width {
 
 case finger_switch_removed {
     set path [schematic_copy no_switch {{^XMSW2 .*\n(\+.*\n)*} {}}]
-    fails_with [finger_check $path] txdriver {"device XMSW1: nf 20 in the netlist, 40 fingers in the layout"}
+    failed [finger_check $path] txdriver {"device XMSW1: nf 20 in the netlist, 40 fingers in the layout"}
 }
 
 # signoff's LVS does not compare resistor bodies, so the finger check does
 case finger_resistor_segment_longer {
     set path [schematic_copy rf_longer {{^(XRf2 .*\m)L=4\.185\M} {\1L=5.0}}]
-    fails_with [finger_check $path] txdriver {
+    failed [finger_check $path] txdriver {
         "XRf2" ": L 4.185 and 5 in the netlist, 4.185 in the layout"
     }
 }
 
 case finger_capacitor_narrower {
     set path [schematic_copy ccn_narrower {{^(XCCN .*\m)W=22\M} {\1W=20}}]
-    fails_with [finger_check $path] txdriver {
+    failed [finger_check $path] txdriver {
         "XCCN" ": W 20 and 22 in the netlist, 22 in the layout"
     }
 }
@@ -345,7 +305,7 @@ case finger_capacitor_narrower {
 case finger_gain_fingers_in_the_layout {
     set copy [driver_copy tests/cases/driver_check_gain_fingers.patch]
     file copy -force $::driver.spice [file join $copy build driver txdriver.spice]
-    fails_with [finger_check [file join $copy build driver txdriver]] txdriver {
+    failed [finger_check [file join $copy build driver txdriver]] txdriver {
         "device XMNA: nf 20 in the netlist, 16 fingers in the layout"
         "device XMNA: finger width 2 in the netlist, 2.5 in the layout"
     }

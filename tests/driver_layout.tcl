@@ -119,28 +119,18 @@ case plates_right_way_round {
     expect {$code == 0} "plate check failed: $output"
 }
 
-case plates_reversed {
-    lassign [plate_check --netlist tests/cases/driver_plates_reversed.spice] code output
-    expect {$code != 0} "a reversed capacitor passed: $output"
-    expect {[string first "X1: top plate on in and bottom plate on gn" $output] >= 0} "wrong reason: $output"
-}
-
-case plates_one_missing {
-    lassign [plate_check --netlist tests/cases/driver_plates_one.spice] code output
-    expect {$code != 0} "one capacitor passed: $output"
-    expect {[string first "gate gp has 0 coupling capacitors" $output] >= 0} "wrong reason: $output"
-}
-
-case plates_no_netlist {
-    lassign [plate_check --netlist tests/cases/driver_plates_absent.spice] code output
-    expect {$code != 0} "a missing netlist passed: $output"
-    expect {[string first "no netlist" $output] >= 0} "wrong reason: $output"
-}
-
-case plates_not_a_netlist {
-    lassign [plate_check --netlist tests/cases/driver_params_garbled.params] code output
-    expect {$code != 0} "a file that is no netlist passed: $output"
-    expect {[string first "holds no subcircuit" $output] >= 0} "wrong reason: $output"
+# Netlists that the check must refuse, with the reason it must give
+foreach {name netlist reason} {
+    plates_reversed driver_plates_reversed.spice "X1: top plate on in and bottom plate on gn"
+    plates_one_missing driver_plates_one.spice "gate gp has 0 coupling capacitors"
+    plates_no_netlist driver_plates_absent.spice "no netlist"
+    plates_not_a_netlist driver_params_garbled.params "holds no subcircuit"
+} {
+    case $name [string map [list @FILE@ tests/cases/$netlist @REASON@ [list $reason]] {
+        lassign [plate_check --netlist @FILE@] code output
+        expect {$code != 0} "@FILE@ passed: $output"
+        expect {[string first @REASON@ $output] >= 0} "wrong reason: $output"
+    }]
 }
 
 run_cases

@@ -124,6 +124,45 @@ proc broken_copy {patch} {
     return $folder
 }
 
+# The FAIL line of a check's output for the cell given must hold every one of
+# the words; returns that line
+proc failed {result cell words} {
+    lassign $result code output
+    expect {$code == 1} "exit code $code, not 1: $output"
+    expect {[regexp -line "^FAIL $cell: (.*)$" $output -> message]} "no FAIL line for $cell: $output"
+    foreach word $words {
+        expect {[string first $word $message] >= 0} "message does not name '$word': $output"
+    }
+    return $message
+}
+
+# Every Python 3 on PATH, and the one chosen, that imports KLayout's module,
+# one for each module: a list of python and module version
+proc klayout_pythons {chosen} {
+    set candidates [list $chosen]
+    foreach folder [split $::env(PATH) :] {
+        foreach path [lsort [glob -nocomplain -directory $folder python3 python3.*]] {
+            if {[regexp {/python3(\.[0-9]+)?$} $path] && [file executable $path]} {
+                lappend candidates $path
+            }
+        }
+    }
+    set probe {import os, klayout.db as db; print(db.__version__, os.path.realpath(db.__file__))}
+    set modules {}
+    set found {}
+    foreach candidate $candidates {
+        if {[catch {exec $candidate -c $probe 2>/dev/null} output] || [llength $output] != 2} {
+            continue
+        }
+        lassign $output version module
+        if {$module ni $modules} {
+            lappend modules $module
+            lappend found $candidate $version
+        }
+    }
+    return $found
+}
+
 proc printed {output name} {
     expect {[regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} "no $name in: $output"
     expect {[string is double -strict $value]} "$name is not a number: $value"
