@@ -86,14 +86,7 @@ puts $channel [string map [list @PRIMS@ [list $root/prims] @DRIVER@ [list $here]
 close $channel
 set log [file join $scratch magic.log]
 if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $script >& $log < /dev/null} message]} {
-    set channel [open $log]
-    set text [string trim [read $channel]]
-    close $channel
-    puts stderr $text
-    if {[regexp -line {^magic: (.+)$} $text -> reason]} {
-        set message $reason
-    }
-    fail "txdriver: $message"
+    fail "txdriver: [kit::magic_failure $log $message]"
 }
 foreach view {mag gds lef} {
     if {![file exists [file join $scratch txdriver.$view]]} {

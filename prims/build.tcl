@@ -85,14 +85,8 @@ if {!$status} {
     }
 }
 if {$status} {
-    if {[info exists log] && [file exists $log]} {
-        set channel [open $log]
-        set text [string trim [read $channel]]
-        close $channel
-        puts stderr $text
-        if {[regexp -line {^magic: (.+)$} $text -> reason]} {
-            set message $reason
-        }
+    if {[info exists log]} {
+        set message [kit::magic_failure $log $message]
     }
     file delete -force $scratch
     fail "$file: $cell: $message"

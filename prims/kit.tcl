@@ -16,3 +16,17 @@ proc kit::magicrc {} {
     }
     return $rcfile
 }
+
+# Why a Magic run failed: its log goes to stderr, and the reason is the log's
+# "magic: " line where the script wrote one, else the message given
+proc kit::magic_failure {log message} {
+    if {![file exists $log]} {
+        return $message
+    }
+    set channel [open $log]
+    set text [string trim [read $channel]]
+    close $channel
+    puts stderr $text
+    regexp -line {^magic: (.+)$} $text -> message
+    return $message
+}
