@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing test clean
+.PHONY: all prims driver pictures signoff sizing loss test clean
 
 all: prims driver signoff
 
@@ -47,6 +47,22 @@ signoff: prims driver
 # The whole sizing study, outside CI; it writes sizing/pick.tcl
 sizing:
 	tclsh sizing/study.tcl build/sizing
+
+# Where the gain goes from schematic to layout, at the gain row's worst point;
+# outside CI
+LOSS_CORNER ?= ss_rc_high
+LOSS_TEMP ?= -40
+LOSS_VDD ?= 1.62
+LOSS_RUN = build/signoff/txdriver.sim.ac/spec/ac/$(LOSS_CORNER)_temp_$(LOSS_TEMP).0_vdd_$(LOSS_VDD)
+
+loss: prims driver
+	rm -rf build/loss
+	mkdir -p build/loss
+	signoff sim signoff/txdriver.toml ac --corner $(LOSS_CORNER) --at temp=$(LOSS_TEMP) --at vdd=$(LOSS_VDD)
+	cp -r $(LOSS_RUN) build/loss/extracted
+	signoff sim signoff/txdriver.toml ac --schematic --corner $(LOSS_CORNER) --at temp=$(LOSS_TEMP) --at vdd=$(LOSS_VDD)
+	cp -r $(LOSS_RUN) build/loss/schematic
+	tclsh driver/loss.tcl build/loss/extracted build/loss/schematic build/loss/copies
 
 test: prims driver
 	tclsh tests/run.tcl
