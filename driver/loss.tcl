@@ -34,8 +34,9 @@ namespace eval loss {
         contact  {contact}
         wiring   {wiring}
         junction {junction}
-        bare     {gate contact wiring}
-        drawn    {gate contact wiring drawn}
+        heads    {heads}
+        bare     {gate contact wiring heads}
+        drawn    {gate contact wiring heads drawn}
     }
 }
 
@@ -138,7 +139,7 @@ proc loss::strip {cells kinds} {
 proc loss::candidates {text parts fingers} {
     variable short
     foreach part $parts {
-        if {$part ni {gate contact wiring junction drawn}} {
+        if {$part ni {gate contact wiring heads junction drawn}} {
             error "unknown part of the allowance: $part"
         }
     }
@@ -147,6 +148,7 @@ proc loss::candidates {text parts fingers} {
         contact  {{\mrc_n=\S+} rc_n=@ {\mrc_p=\S+} rc_p=@}
         wiring   {{\mc_wire=\S+} c_wire=0 {\mc_gate_n=\S+} c_gate_n=0 {\mc_gate_p=\S+} c_gate_p=0
                   {\mc_miller_n=\S+} c_miller_n=0 {\mc_miller_p=\S+} c_miller_p=0}
+        heads    {{\mr_heads=\S+} r_heads=1e-7}
         junction {{(\n\+ ad=)[^\n]*} {\1 0 as=0 pd=0 ps=0}}
     }
     dict set edits drawn [list \

@@ -14,12 +14,27 @@
 .param rc_n=157 rc_p=480
 .param c_wire=0.29f
 
+* Wiring from each gain gate to ground and to the drain, per um of the device's
+* width, from the extracted driver at ss_rc_high, 1.62 V, -40 C (gn 8.9 and
+* 1.9 fF at 40 um, gp 10.2 and 1.6 fF at 60 um; doc/txdriver.md). The first
+* allowance left them out and was 0.18 dB optimistic there. The switches, drawn
+* with the same subcircuit, carry them too.
+.param c_gate_n=0.22f c_gate_p=0.17f
+.param c_miller_n=0.048f c_miller_p=0.026f
+
+* Magic counts the resistors' head contacts again on top of the kit's model,
+* so signoff's extraction reads every res_high_po about 4.9 % high
+* (doc/res_fb.md); Rref's share costs the stage 4 % of its current
+.param r_heads=0.049
+
 * gain nfet: W in um, 2 um fingers
 .subckt gain_nfet d g s b w=40
 .param nf={w/2}
 Rg g gi {rg_finger_n/nf}
 Rd d di {rc_n/w}
 Rs s si {rc_n/w}
+Cgw g b {c_gate_n*w}
+Cgd g d {c_miller_n*w}
 XM di gi si b sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 + ad={0.14*w} as={0.14*w} pd={w+0.28*nf} ps={w+0.28*nf}
 .ends gain_nfet
@@ -30,13 +45,16 @@ XM di gi si b sky130_fd_pr__nfet_01v8 w={w} l=0.15 nf={nf}
 Rg g gi {rg_finger_p/nf}
 Rd d di {rc_p/w}
 Rs s si {rc_p/w}
+Cgw g b {c_gate_p*w}
+Cgd g d {c_miller_p*w}
 XM di gi si b sky130_fd_pr__pfet_01v8 w={w} l=0.15 nf={nf}
 + ad={0.14*w} as={0.14*w} pd={w+0.28*nf} ps={w+0.28*nf}
 .ends gain_pfet
 
 * res_high_po at 1 um width, drawn length from the nominal value
 .subckt poly_res a b sub r=10k
-XR a b sub sky130_fd_pr__res_high_po w=1 l={max(0.5, (r - 299) / 325 - 0.247)}
+Rheads a ah {r_heads*r}
+XR ah b sub sky130_fd_pr__res_high_po w=1 l={max(0.5, (r - 299) / 325 - 0.247)}
 .ends poly_res
 
 * cap_mim_m3_1, square plate from the nominal value
