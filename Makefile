@@ -64,7 +64,7 @@ loss: prims driver
 	cp -r $(LOSS_RUN) build/loss/schematic
 	tclsh driver/loss.tcl build/loss/extracted build/loss/schematic build/loss/copies
 
-test: prims driver
+test: prims driver loss
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl
@@ -76,6 +76,8 @@ test: prims driver
 	tclsh tests/driver_layout.tcl
 	tclsh tests/driver_schematic.tcl
 	tclsh tests/driver_checks.tcl
+	tclsh tests/driver_benches.tcl
+	tclsh tests/driver_loss.tcl
 	signoff run signoff/prims.toml
 	signoff run signoff/txdriver.toml
 

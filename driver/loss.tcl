@@ -23,6 +23,9 @@ namespace eval loss {
         terminal   {terminal}
         resistor   {resistor}
         wiring     {wiring}
+        output     {wiring_output}
+        miller     {wiring_miller}
+        gatewiring {wiring_gate}
         junction   {junction}
         parasitics {gate terminal resistor wiring}
     }
@@ -38,6 +41,11 @@ namespace eval loss {
         bare     {gate contact wiring heads}
         drawn    {gate contact wiring heads drawn}
     }
+}
+
+# A plain decimal number as Magic writes one, which nan, inf and hex are not
+proc loss::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
 proc loss::read_file {path} {
@@ -64,20 +72,34 @@ proc loss::kind_of_resistor {a b} {
     variable gate_nets
     variable terminal_nets
     variable resistor_nets
-    set nets [lsort -unique [list [net $a] [net $b]]]
-    foreach net $nets {
-        if {$net in $gate_nets} {
-            set kinds(gate) 1
-        } elseif {$net in $terminal_nets} {
-            set kinds(terminal) 1
-        } elseif {$net in $resistor_nets || $net eq "resistor"} {
-            set kinds(resistor) 1
-        } else {
-            set kinds(other) 1
-        }
+    set net [net $a]
+    if {$net ne [net $b]} {
+        return other
     }
-    if {[array size kinds] == 1} {
-        return [array names kinds]
+    if {$net in $gate_nets} {
+        return gate
+    } elseif {$net in $terminal_nets} {
+        return terminal
+    } elseif {$net in $resistor_nets || $net eq "resistor"} {
+        return resistor
+    }
+    return other
+}
+
+# Which part of the wiring capacitance a capacitor is: output (from out to
+# anything but a gate), miller (from out to a gate), gate (from a gate to
+# anything but out and in) or other
+proc loss::kind_of_capacitor {a b} {
+    variable gate_nets
+    set nets [list [net $a] [net $b]]
+    set outputs [llength [lsearch -all -exact $nets out]]
+    set gates [llength [lsearch -all -regexp $nets "^([join $gate_nets |])\$"]]
+    if {$outputs == 1 && $gates == 1} {
+        return miller
+    } elseif {$outputs == 1 && $gates == 0} {
+        return output
+    } elseif {$gates && $outputs == 0 && "in" ni $nets} {
+        return gate
     }
     return other
 }
@@ -86,22 +108,27 @@ proc loss::kind_of_resistor {a b} {
 # wiring resistance of gn and gp), terminal (of out, sn, vdd and vss),
 # resistor (of bias, rs and the resistors' inner nodes, where Magic counts the
 # heads that the kit's model holds already), wiring (every extracted
-# capacitor) and junction (the gain fets' drain and source areas)
+# capacitor) or one part of it (wiring_output, wiring_miller, wiring_gate),
+# and junction (the gain fets' drain and source areas)
 proc loss::strip {cells kinds} {
     variable gate_nets
     variable short
+    set known {gate terminal resistor wiring wiring_output wiring_miller wiring_gate junction}
     foreach kind $kinds {
-        if {$kind ni {gate terminal resistor wiring junction}} {
+        if {$kind ni $known} {
             error "unknown kind of parasitic: $kind"
         }
     }
-    set counts [dict create gate 0 terminal 0 resistor 0 wiring 0 junction 0]
+    set counts [dict create]
+    foreach kind $known {
+        dict set counts $kind 0
+    }
     set lines {}
     foreach line [split $cells \n] {
         set fields [regexp -all -inline {\S+} $line]
         set name [string toupper [lindex $fields 0]]
         if {[string match RW* $name] || [string match CW* $name]} {
-            if {[llength $fields] != 4 || ![string is double -strict [lindex $fields 3]]} {
+            if {[llength $fields] != 4 || ![number [lindex $fields 3]]} {
                 error "unreadable parasitic: $line"
             }
         }
@@ -113,14 +140,20 @@ proc loss::strip {cells kinds} {
                 dict incr counts $kind
             }
         } elseif {[string match CW* $name]} {
+            set part wiring_[kind_of_capacitor [lindex $fields 1] [lindex $fields 2]]
             if {"wiring" in $kinds} {
                 dict incr counts wiring
                 continue
             }
+            if {$part in $kinds} {
+                dict incr counts $part
+                continue
+            }
         } elseif {[string match X* $name] && [regexp {sky130_fd_pr__[np]fet_01v8} $line]} {
             if {[net [lindex $fields 2]] in $gate_nets && "junction" in $kinds} {
-                regsub -all {\m(ad|as|pd|ps)=[^ ]+} $line {\1=0} line
-                dict incr counts junction
+                if {[regsub -all {\m(ad|as|pd|ps)=[^ ]+} $line {\1=0} line]} {
+                    dict incr counts junction
+                }
             }
         }
         lappend lines $line
@@ -155,13 +188,11 @@ proc loss::candidates {text parts fingers} {
         {(\.subckt gain_pfet[^\n]*\n\.param nf=)\S+} "\\1[dict get $fingers pfet]" \
         {(\nXmr bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=\{wr\} l=0.15)} "\\1 nf=[dict get $fingers reference]"]
     foreach part $parts {
-        set count 0
         foreach {pattern replacement} [dict get $edits $part] {
             set replacement [string map [list @ $short] $replacement]
-            incr count [regsub -all $pattern $text $replacement text]
-        }
-        if {$count == 0} {
-            error "the candidates hold nothing of the allowance's $part part"
+            if {[regsub -all $pattern $text $replacement text] == 0} {
+                error "the candidates lack the allowance's $part part: $pattern"
+            }
         }
     }
     return $text
@@ -179,14 +210,49 @@ proc loss::schematic_fingers {cells} {
     return $fingers
 }
 
+# The extraction's wiring capacitance in fF from each gate and from out to
+# in, out, the gates and everything else (ground), by net
+proc loss::capacitance {cells} {
+    variable gate_nets
+    set nets [concat $gate_nets out]
+    set sums [dict create]
+    foreach net $nets {
+        foreach far {in out gate ground} {
+            dict set sums $net $far 0.0
+        }
+    }
+    foreach line [split $cells \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match CW* [string toupper [lindex $fields 0]]]} {
+            continue
+        }
+        if {[llength $fields] != 4 || ![number [lindex $fields 3]]} {
+            error "unreadable parasitic: $line"
+        }
+        lassign $fields name a b value
+        foreach {near far} [list [net $a] [net $b] [net $b] [net $a]] {
+            if {$near ni $nets || $near eq $far} {
+                continue
+            }
+            if {$far in $gate_nets} {
+                set far gate
+            } elseif {$far ni {in out}} {
+                set far ground
+            }
+            dict set sums $near $far [expr {[dict get $sums $near $far] + $value * 1e15}]
+        }
+    }
+    return $sums
+}
+
 # The signoff deck with its cells and device under test replaced, and its
 # control block set to the operating current and the gain at 1.4 GHz
 proc loss::deck {run_sp cells_path {instance {}}} {
-    if {[regsub -line {^\.include cells\.spice$} $run_sp ".include $cells_path" run_sp] != 1} {
+    if {[regsub -all -line {^\.include cells\.spice$} $run_sp ".include $cells_path" run_sp] != 1} {
         error "the signoff deck does not include cells.spice once"
     }
     if {$instance ne ""} {
-        if {[regsub -line {^Xdut .*$} $run_sp $instance run_sp] != 1} {
+        if {[regsub -all -line {^Xdut .*$} $run_sp $instance run_sp] != 1} {
             error "the signoff deck has no single Xdut"
         }
     }
@@ -240,15 +306,6 @@ proc loss::main {extracted schematic folder} {
     variable root
     variable layout_copies
     variable study_copies
-    set folder [file normalize $folder]
-    file delete -force $folder
-
-    # The copies stay out of the decks' folders, because ngspice looks for the
-    # kit's relative includes (corners/ss.spice includes all.spice) beside the
-    # deck first, and a file of ours with such a name would replace the kit's.
-    set cells_folder [file join $folder cells]
-    file mkdir $cells_folder
-
     set cells [read_file [file join $extracted cells.spice]]
     set run_sp [read_file [file join $extracted run.sp]]
     set schematic_cells [read_file [file join $schematic cells.spice]]
@@ -256,6 +313,27 @@ proc loss::main {extracted schematic folder} {
     set candidates [read_file [file join $root sizing candidates.spice]]
     set fingers [schematic_fingers $schematic_cells]
     set instance [pick_instance]
+    if {$run_sp ne $schematic_sp} {
+        error "the two runs were not made at one point: their decks differ"
+    }
+
+    # The folder is emptied first, so one that holds a run, the project or
+    # the working folder is refused
+    set folder [file normalize $folder]
+    set parts [file split $folder]
+    foreach held [list $extracted $schematic $root [pwd]] {
+        set inside [file split [file normalize $held]]
+        if {[lrange $inside 0 [llength $parts]-1] eq $parts} {
+            error "$folder would be emptied, and it holds $held"
+        }
+    }
+    file delete -force $folder
+
+    # The copies stay out of the decks' folders, because ngspice looks for the
+    # kit's relative includes (corners/ss.spice includes all.spice) beside the
+    # deck first, and a file of ours with such a name would replace the kit's.
+    set cells_folder [file join $folder cells]
+    file mkdir $cells_folder
 
     set jobs {}
     foreach {name kinds} $layout_copies {
@@ -301,6 +379,11 @@ proc loss::main {extracted schematic folder} {
     set study {}
     foreach {name parts} $study_copies {
         dict set study $name [dict get $figures study-$name]
+    }
+    puts "wiring capacitance of the extraction (fF)"
+    puts [format "  %-11s %8s %8s %8s %8s" net in out gate ground]
+    dict for {net sums} [capacitance $cells] {
+        puts [format "  %-11s %8.2f %8.2f %8.2f %8.2f" $net {*}[lmap far {in out gate ground} {dict get $sums $far}]]
     }
     table "extracted driver, each kind of parasitic removed" [dict keys $layout] $layout extracted
     table "sizing pick with its allowance, each part removed" [dict keys $study] $study pick
