@@ -65,10 +65,13 @@ review and adds its findings here as new rows.
      - The sizing study computes the gain with a halved nfet at every point. If no
        row catches it, its gain entry is listed as a miss and the LVS entry still
        gates. The design is not weakened to catch it.
-     - Covered by the fault table of the sizing study (``doc/sizing.md``). On the
-       pick, ``halved_nfet`` gives a worst gain of 8.39 dB, above the 7 dB row, so
-       ``spec:gain`` cannot catch it. The miss is listed in ``signoff/pending``,
-       and the fault's LVS entry will gate when the driver exists.
+     - Covered by the fault table of the sizing study (``doc/sizing.md``) and now
+       by the driver's sign-off run. On the pick, ``halved_nfet`` gave a predicted
+       worst gain of 8.39 dB. On the extracted driver the fault's ``spec:gain``
+       entry in ``signoff/txdriver.toml`` gives 7.59 dB at worst (``ss_rc_high``,
+       85 C, 1.62 V), above the 7 dB row, so it is a listed miss in
+       ``signoff/pending`` (``txdriver:faults:halved_nfet_gain``). Its ``lvs``
+       entry is caught, on the nfet's width (``doc/txdriver.md``).
    * - DR5
      - high
      - Nothing holds the finger count against the generated netlist. A netlister
@@ -162,8 +165,11 @@ review and adds its findings here as new rows.
      - Rref now varies in the locked corners ``ss_rc_high`` and ``ff_rc_low``, in
        the crossings, and in the process draw, which carries resistor and
        capacitor sigmas where the kit gives them.
-     - open: the gain row at ``ss_rc_high`` in the driver's signoff run
-       (Specification)
+     - Covered by the gain row of ``signoff run signoff/txdriver.toml``, run in CI,
+       whose worst point on the extracted driver is at ``ss_rc_high`` (8.73 dB at
+       1.62 V and -40 C), and by ``corner_against_signoff`` (DR19). The loss
+       breakdown (``make loss``) shows that Rref's resistance sets 3.8 % of the
+       stage current there (``doc/txdriver.md``).
    * - DR14
      - high
      - With ``en`` low nothing holds ``out``, the PA input or the gain nfet's gate.
@@ -204,9 +210,18 @@ review and adds its findings here as new rows.
        from 209.4 to 27.9 ohm and the pfet from 225.6 to 44.0 ohm
        (``doc/pd_switch.md``), and the ``inv_cc`` default loses 1.6 dB from
        schematic to extraction (``doc/inv_cc.md``). The sizing study's layout
-       allowance gives 13.73 dB for inverter A of the ``inv_cc`` default at tt,
+       allowance gives 13.65 dB for inverter A of the ``inv_cc`` default at tt,
        against 13.78 dB extracted, which the test
        ``allowance_against_extraction`` holds to 0.5 dB.
+
+       Measured on the driver: at the gain row's worst point (``ss_rc_high``,
+       1.62 V, -40 C) shorting the gate wiring of the extracted driver recovers
+       only 0.06 dB of its 1.60 dB layout loss (``make loss``,
+       ``doc/txdriver.md``). The same breakdown showed that the first allowance
+       left out the gate wiring capacitance and the resistor heads, and it was
+       corrected. With the corrected allowance the sizing pick no longer meets
+       the study's 9 dB gain target, which ``signoff/pending`` lists
+       (``own:sizing_pick``).
    * - DR16
      - high
      - ``off_current`` fails on a correct design. A disabled driver leaks 0.2 to

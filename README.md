@@ -18,7 +18,9 @@ Two commands do everything, from the project's root:
 from the xschem schematic, and `make clean` removes `build/`. `make pictures` redraws the
 schematic and layout pictures in `doc/` (committed, outside CI). `make sizing`
 runs the driver's sizing study (a few minutes on eight cores, outside CI) and rewrites
-`sizing/pick.tcl`. CI runs
+`sizing/pick.tcl` when a finalist meets every target. `make loss` breaks the driver's
+gain loss from schematic to layout down by kind of parasitic at the gain row's worst
+point (outside CI). CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -56,7 +58,7 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 |---|---|
 | `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
 | `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister and the finger, pin and ring checks |
-| `driver/` | the driver's instance parameters, its layout assembly in Magic Tcl, the plate check and the picture script |
+| `driver/` | the driver's instance parameters, its layout assembly in Magic Tcl, the plate check, the loss breakdown and the picture script |
 | `xschem/` | the driver's schematic and its batch netlisting |
 | `benches/` | the ngspice decks that `signoff` runs |
 | `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |

@@ -171,5 +171,156 @@ The two coupling capacitors take 993 um2 of the area, and the two tied-off devic
 20 um2. The floorplan leaves about 30 x 13 um free below the gain stage and to the right
 of the lower capacitor, which a later revision can use.
 
-The gain after extraction and the other rows of the specification are measured in the
-next steps, and each stands in `signoff/pending` until its bench exists.
+The other rows of the specification stand in `signoff/pending` until their benches exist.
+
+## Gain
+
+The gain is abs(v(out)/v(in)) at 1.4 GHz, with `in` the driver's pin behind the 50 ohm
+source and 0.25 pF on `out` (`benches/ac.sp`). It holds at all 63 points of the row on
+the extracted driver. The least gain is 8.73 dB at `ss_rc_high`, 1.62 V and -40 C, which
+is 1.73 dB above the row, and the greatest is 13.16 dB at `ff_rc_low`, 1.98 V and -40 C.
+The worst point is the same on the schematic. The table comes from
+`signoff sim signoff/txdriver.toml ac`, on the extraction and with `--schematic`, at
+commit `90a3013`.
+
+| point | schematic (dB) | extracted (dB) | layout loss (dB) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 12.78 | 11.33 | 1.46 |
+| `ss_rc_high`, 1.8 V, 27 C | 11.97 | 10.44 | 1.53 |
+| `ff_rc_low`, 1.8 V, 27 C | 13.32 | 12.00 | 1.33 |
+| `ss_rc_high`, 1.62 V, -40 C (worst) | 10.33 | 8.73 | 1.60 |
+
+The gain peaks at a few hundred MHz, and 1.4 GHz lies on the slope that the 0.25 pF load
+sets. The 3 dB bandwidth (a stretch row) is 435 to 828 MHz over the seven corners, and at
+every point of that run the least gain over 1.395 to 1.400 GHz was the gain at 1.4 GHz.
+The input reflection (a stretch row) is -0.53 to -0.65 dB. The driver's input is a few
+hundred ohms and reactive, because the driver is fed from the chain, and the 50 ohm
+source is only the specification's test condition.
+
+Our own aim of 2 dB of margin after extraction is missed by 0.27 dB. It is a target and
+not a row, and it is listed in `signoff/pending` with the sizing study's answer below.
+
+`tests/driver_benches.tcl` runs the ac bench on linear stand-ins whose gain, reflection
+and band edges are known by hand: a gain of ten behind a 100 MHz high pass and a 4 GHz
+low pass, into 100 ohm at the input. The bench agrees within 0.01 dB and 0.5 % of the
+bandwidth. The bandwidth is found with a loop over the sweep rather than `meas`, because
+a failed measure voids the whole run in signoff, gain included. A band that runs off the
+sweep prints no bandwidth and leaves the gain standing, which a test also checks.
+
+## Where the layout loses gain
+
+The sizing study predicted 9.25 dB at the worst point with its first layout allowance,
+0.52 dB more than the extraction gives. `make loss` takes signoff's run folders of the
+ac bench at that point, writes copies of the extracted netlist with one kind of
+parasitic removed at a time, and runs each at the same corner (`driver/loss.tcl`). A
+resistor is removed by shorting it (1 mohm), a capacitor by deleting it, and a junction by
+zeroing the gain fets' drain and source areas and perimeters. The unchanged copies must
+give signoff's own figures within 0.01 dB, so the copies run the deck that signoff ran.
+The figures below are from `make loss` at commit `b3a1524`.
+
+| removed from the extraction | current (mA) | gain (dB) | gain recovered (dB) |
+|---|---|---|---|
+| nothing | 0.407 | 8.73 | |
+| gate wiring resistance (`gn`, `gp`) | 0.407 | 8.79 | 0.06 |
+| source and drain wiring resistance (`out`, `sn`, `vdd`, `vss`) | 0.418 | 9.25 | 0.52 |
+| resistor heads (`bias`, `rs` and the resistors' inner nodes) | 0.423 | 8.92 | 0.18 |
+| wiring capacitance, all | 0.407 | 9.68 | 0.95 |
+| wiring capacitance from `out` to ground | 0.407 | 9.49 | 0.76 |
+| wiring capacitance from `out` to the gates | 0.407 | 8.84 | 0.11 |
+| wiring capacitance from the gates to ground | 0.407 | 8.80 | 0.07 |
+| gain fets' junctions | 0.407 | 9.03 | 0.30 |
+| all wiring resistance and capacitance | 0.434 | 10.47 | 1.74 |
+| (the schematic) | 0.439 | 10.33 | 1.60 |
+
+The gate straps do their job, and gate resistance costs only 0.06 dB. The source and drain
+wiring costs 0.52 dB, part of it through the bias, because the resistance of the supply
+rails lowers the stage current by 2.6 %. The resistor heads cost 0.18 dB. Magic adds
+wiring resistance on each head contact that the kit's model already holds
+(`doc/res_fb.md`), so Rref reads about 5 % high and the stage draws 3.8 % less current.
+That is a pessimism of the extraction against the silicon, but signoff judges the
+extraction. The junctions are in the schematic too (xschem's default areas), so they are
+not part of the 1.60 dB. Without any wiring parasitic the extraction gives 0.14 dB more
+than the schematic, which we have not broken down further.
+
+The wiring capacitance, 0.95 dB, is the largest part. `make loss` also sums it by net:
+
+| net | to `in` (fF) | to `out` (fF) | to the other gate (fF) | to ground (fF) |
+|---|---|---|---|---|
+| `gn` | 42.5 | 1.9 | 1.1 | 8.9 |
+| `gp` | 42.6 | 1.6 | 1.1 | 10.2 |
+| `out` | 0.0 | | 3.5 | 29.8 |
+
+The 29.8 fF from `out` to ground is close to the 29 fF that the first allowance gave the
+output (0.29 fF per um of the 100 um of gain devices). The first allowance left out the
+gate wiring, which the Miller effect makes count on the output too. The 42 fF from each
+gate to `in` is the fringe of the MIM plates, in parallel with the coupling capacitors,
+and it helps a little.
+
+The same removal on the study's candidate at the pick's sizes and the same corner shows
+what each part of the allowance expected. The first allowance is from `make loss` at
+commit `90a3013`, the corrected one from commit `b3a1524`:
+
+| part | first allowance (dB) | extraction (dB) | corrected allowance (dB) |
+|---|---|---|---|
+| gate resistance | 0.04 | 0.06 | 0.04 |
+| source and drain resistance | 0.65 | 0.52 | 0.64 |
+| resistor heads | | 0.18 | 0.16 |
+| wiring capacitance | 0.77 | 0.95 | 0.95 |
+| junctions | 0.30 | 0.30 | 0.30 |
+| gain at the worst point | 9.25 | 8.73 | 8.92 |
+
+The study's candidate also differs from the schematic before any allowance. Without its
+allowance it gives 10.72 dB where the schematic gives 10.33 dB. Its pfet has 15 fingers
+of 4 um and its mirror reference one finger, while `inv_cc` draws the gain pfet with as
+many fingers as the nfet (20 of 3 um) and `mirror` draws the reference as two fingers.
+With those finger counts the candidate gives 10.53 dB, so 0.19 dB of the 0.39 dB lie in
+the finger counts, and the rest in smaller differences that we have not broken down
+(dummies, inverter B, the resistors' drawn width).
+
+The 0.52 dB between the study and the extraction is therefore 0.39 dB of device drawing
+and 0.13 dB of layout loss that the first allowance did not carry. We corrected the
+allowance in `sizing/candidates.spice`, with the gate wiring to ground (0.22 and
+0.17 fF per um of nfet and pfet width) and to the drain (0.048 and 0.026 fF per um), and
+with the resistor heads as 4.9 % of every resistor. The corrected allowance predicts
+8.92 dB at the worst point. The check against the extracted `inv_cc` default
+(`allowance_against_extraction`) now gives 13.65 dB against 13.78 dB, within its
+0.5 dB.
+
+## Does the pick still hold?
+
+No, not under the study's own targets. `make sizing` at commit `f47b3fe` (2 min 33 s on
+eight cores) predicts 8.92 dB for the pick, under the 9 dB gain target, and none of the
+four finalists that meet the gain target meets every other target:
+
+| finalist | current at tt (mA) | worst gain (dB) | start-up (ns) | swing (Vpp) | misses |
+|---|---|---|---|---|---|
+| psplit, nfet 60, pfet 60, Rref 10 k | 0.86 | 9.13 | 80.0 | 0.83 | swing (0.96 Vpp) |
+| psplit, nfet 40, pfet 80, Rref 10 k | 0.89 | 9.14 | 81.4 | 1.33 | start-up (80 ns) |
+| psplit, nfet 60, pfet 80, Rref 10 k | 0.92 | 9.37 | 82.1 | 1.17 | start-up (80 ns) |
+| psplit, nfet 40, pfet 40, Rref 7.5 k | 0.92 | 9.17 | 73.6 | 0.76 | swing (0.96 Vpp) |
+
+The study therefore writes no pick, and `sizing/pick.tcl` is still the one made at
+`90a1c93`. The drawn driver is not changed in this step. It meets the gain row at every
+point with 1.73 dB to spare, and each finalist that meets the gain target misses another
+target instead. The pick's own start-up and swing were not run again with the corrected
+allowance, because the study runs transients on its finalists only. Choosing a new size
+needs those figures, preferably from the transient benches on the extraction, and the
+study's candidates should first draw the pfet and the mirror reference with the finger
+counts of the layout. This stands in `signoff/pending`.
+
+## Planted faults in the gain stage
+
+| fault | what the patch does | entry | result in the sign-off run |
+|---|---|---|---|
+| `halved_nfet` | every finger of the gain nfet 1 um instead of 2 um in `driver/txdriver.params` (20 um of 40 um), and the inverter placed 1 um higher so that its wiring still meets it | `lvs` | caught: XMNA is W=40 in the schematic and W=20 in the layout |
+| `halved_nfet` | the same | `spec:gain` | not caught: 7.59 dB at worst (`ss_rc_high`, 85 C, 1.62 V) |
+| `open_feedback` | the metal 1 wire from the nfet gate strap to Rf left out | `lvs` | caught: `gn` split from Rf's end |
+| `open_feedback` | the same | `spec:gain` | caught: -22.1 to -19.6 dB at all 63 points |
+
+`inv_cc` draws both rows of an inverter with one finger count, so the patch halves the
+nfet's finger width rather than its finger count. With the mirror bias the stage current
+is set by Rref, and a halved nfet lowers the worst gain by only 1.14 dB. The gain row
+cannot catch it, as the design review predicted (DR4). The miss is listed in
+`signoff/pending`, and the fault's LVS entry gates. The design is not weakened to catch
+it. The figures are from the sign-off run of `signoff run signoff/txdriver.toml` at
+commit `90a3013`, and the halved copy's worst gain also from `signoff sim` on that copy.
