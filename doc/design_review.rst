@@ -249,7 +249,9 @@ review and adds its findings here as new rows.
        1.076 (the wide fet's Vth is 6.6 mV lower in the same bin). A copy of the
        pool with the ``hsa`` line removed (``tests/cases/pool_without_hsa.patch``)
        puts the wide fet in ``nshort_model.8`` and fails. signoff sets the mode
-       itself. CACE, the runner and the independent checks are not built yet and
+       itself. The loss breakdown (``driver/loss.tcl``) runs its decks through the
+       same pool, and ``tests/driver_loss.tcl`` checks that each of its run
+       folders holds the pool's ``.spiceinit``. CACE, the runner and the independent checks are not built yet and
        must get the same case when they are.
    * - DR18
      - high

@@ -93,8 +93,16 @@ case net_of_a_node {
     }
 }
 
+# Each pair of nodes must be of the kind given
+proc classified {classify pairs} {
+    foreach {a b kind} $pairs {
+        set found [loss::$classify $a $b]
+        expect {$found eq $kind} "$a to $b is $found, not $kind"
+    }
+}
+
 case kind_of_resistor {
-    foreach {a b kind} {
+    classified kind_of_resistor {
         gn gn__label0xt0 gate
         gp__label1xt0 gp__label1xn1 gate
         out out__label2xt0 terminal
@@ -111,9 +119,6 @@ case kind_of_resistor {
         bias__label3xt1 sn__label7xt1 other
         out__label2xt2 sn__label7xt2 other
         bias__label3xt2 rs__label8xt3 other
-    } {
-        set found [loss::kind_of_resistor $a $b]
-        expect {$found eq $kind} "$a to $b is $found, not $kind"
     }
 }
 
@@ -153,6 +158,15 @@ set strip_answers {
     }
 }
 
+# The changed lines of the answers given, each with what it becomes
+proc changes_of {answers keys} {
+    set changes {}
+    foreach key $keys {
+        set changes [dict merge $changes [dict get $answers $key]]
+    }
+    return $changes
+}
+
 proc strip_cells {} {
     return [loss::read_file tests/cases/loss_strip.spice]
 }
@@ -160,10 +174,7 @@ proc strip_cells {} {
 # The hand-written extraction, stripped of the kinds given, must differ from
 # its source in exactly the lines of their answers
 proc strip_gives {kinds} {
-    set changes {}
-    foreach kind $kinds {
-        set changes [dict merge $changes [dict get $::strip_answers $kind]]
-    }
+    set changes [changes_of $::strip_answers $kinds]
     set cells [strip_cells]
     set expected {}
     foreach line [split $cells \n] {
@@ -248,7 +259,7 @@ case strip_junction_needs_areas {
 # Parts of the wiring capacitance
 
 case kind_of_capacitor {
-    foreach {a b kind} {
+    classified kind_of_capacitor {
         out__label2xt0 vss output
         vdd__label6xt0 out output
         out sn__label7xt0 output
@@ -263,9 +274,6 @@ case kind_of_capacitor {
         in gp other
         vdd vss other
         en__label9xt0 sn other
-    } {
-        set found [loss::kind_of_capacitor $a $b]
-        expect {$found eq $kind} "$a to $b is $found, not $kind"
     }
 }
 
@@ -341,10 +349,7 @@ proc candidate_text {} {
 }
 
 proc candidates_give {parts} {
-    set changes {}
-    foreach part $parts {
-        set changes [dict merge $changes [dict get $::candidate_answers $part]]
-    }
+    set changes [changes_of $::candidate_answers $parts]
     set text [candidate_text]
     set lines [split [loss::candidates $text $parts $::fingers] \n]
     set source [split $text \n]

@@ -6,35 +6,35 @@ PDK variables and CI set, pinned to two cores:
 
     env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A CI=true taskset -c 0,1 bash .ci/run
 
-The run below was made on 2026-12-22 at commit `aaf7aff`, on the development machine
+The run below was made on 2026-12-23 at commit `9cbb164`, on the development machine
 with the Debian packages already installed. `PYTHON_EXE` was unset, so the pin check ran
 under Debian's `python3` (KLayout module 0.30.8). Each stage's time is the one `.ci/run`
-printed.
+printed, and the lines under the test stage are the times that signoff printed for its
+checks or that we measured for one step alone under `taskset -c 0,1`.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 2 s |
+| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, xschem, KLayout, signoff and the PDK are present | 0 s |
-| prims | `make prims`: every variant of the seven primitives (46 cells), netlist and layout | 8 s |
-| test | `make test`: the driver's layout and xschem netlist, 297 own tests in eleven scripts, `signoff run signoff/prims.toml` and `signoff run signoff/txdriver.toml`, each with two planted faults | 146 s |
-| total | sum of the stages | 156 s |
+| prims | `make prims`: every variant of the seven primitives (46 cells), netlist and layout | 7 s |
+| test | `make test`: the driver's layout and xschem netlist, `make loss`, 352 own tests in thirteen scripts, and both sign-off runs | 298 s |
+| total | sum of the stages | 308 s |
 
-The previous measurement, at commit `a1ae1e6` before the driver existed, took 108 s with
-212 own tests.
+| part of the test stage | time |
+|---|---|
+| `make loss` (two `signoff sim` points and 19 decks), measured alone | 10 s |
+| `tests/driver_loss.tcl` (50 cases, three runs of the breakdown), measured alone | 18 s |
+| `tests/driver_benches.tcl` (5 cases on stand-ins), measured alone | 0.1 s |
+| driver sign-off, spec: op at tt, ac at 63 points of the gain row and 7 stretch corners | 52 s |
+| driver sign-off, faults: four new entries (`halved_nfet` and `open_feedback`, each `lvs` and `spec:gain`) and the two earlier ones | 99 s |
 
-The primitives' sign-off run takes about 40 % of the test stage: DRC, LVS, RC extraction
-and LEF of 46 cells, six benches at three corners, and two planted faults, each of which
-rebuilds the cells it touches in a copy of the project and runs its check again. The
-driver's sign-off run adds about 25 s, most of it its two planted faults, which rebuild
-the primitives and the driver in a copy. Its only bench so far is the operating point at
-tt. Most of the rest is Magic (the finger, pin, ring and plate checks on every cell, the
-driver and their broken copies) and ngspice with the kit's models (the hand calculation
-tests, the short form of the sizing sweep and the `signoff sim` comparisons). On a
-machine where the packages are missing, the install stage also downloads them, which the
-run above did not exercise. The full sizing study (`make sizing`) is not part of CI.
+The ac bench costs about 1.5 core-seconds a point on the rc extraction with KLU, so the
+gain row's 63 points take about 50 s on two cores, and each `spec:gain` fault entry the
+same again after its rebuild. The previous measurement, at commit `aaf7aff` before the
+ac bench, took 156 s with 297 own tests.
 
-Nearly all of the budget is still free. The driver's remaining benches (ac at 63 points,
-tran, leak, enable, mc with 40 samples) and their planted faults will start a few hundred
-ngspice runs on an extracted netlist of about 5,300 resistors, so this table is measured
-again when they land. On this machine an ngspice run loads the kit's models in well
+Most of the budget is still free. The driver's remaining benches (tran, leak, enable, mc
+with 40 samples) and their planted faults will start a few hundred more ngspice runs on
+the extracted netlist of about 5,200 resistors, and the transients cost far more per run
+than the ac bench, so this table is measured again when they land. On this machine an ngspice run loads the kit's models in well
 under a second, not the 4.5 s that the plan assumed.

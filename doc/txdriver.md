@@ -322,5 +322,7 @@ nfet's finger width rather than its finger count. With the mirror bias the stage
 is set by Rref, and a halved nfet lowers the worst gain by only 1.14 dB. The gain row
 cannot catch it, as the design review predicted (DR4). The miss is listed in
 `signoff/pending`, and the fault's LVS entry gates. The design is not weakened to catch
-it. The figures are from the sign-off run of `signoff run signoff/txdriver.toml` at
-commit `90a3013`, and the halved copy's worst gain also from `signoff sim` on that copy.
+it. The results are from `signoff run signoff/txdriver.toml` at commit `90a3013`. That
+run prints no figure for a fault entry that is not caught, so the halved copy's 7.59 dB
+comes from `signoff sim signoff/txdriver.toml ac` on a copy of the project with the
+patch applied, at the same commit.
