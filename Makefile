@@ -48,8 +48,8 @@ signoff: prims driver
 sizing:
 	tclsh sizing/study.tcl build/sizing
 
-# Where the gain goes from schematic to layout, at the gain row's worst point;
-# outside CI
+# Where the gain goes from schematic to layout, at the gain row's worst point.
+# make test runs it too, because the breakdown's tests read its runs.
 LOSS_CORNER ?= ss_rc_high
 LOSS_TEMP ?= -40
 LOSS_VDD ?= 1.62

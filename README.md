@@ -20,7 +20,7 @@ schematic and layout pictures in `doc/` (committed, outside CI). `make sizing`
 runs the driver's sizing study (a few minutes on eight cores, outside CI) and rewrites
 `sizing/pick.tcl` when a finalist meets every target. `make loss` breaks the driver's
 gain loss from schematic to layout down by kind of parasitic at the gain row's worst
-point (outside CI). CI runs
+point, and `make test` runs it first. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
