@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing pool.tcl]
+source [file join $root sizing picker.tcl]
 
 namespace eval loss {
     variable root $::root
@@ -285,11 +286,7 @@ proc loss::pick_instance {} {
     if {[dict get $pick topology] ne "psplit"} {
         error "the pick is not a psplit candidate"
     }
-    set values {}
-    foreach name {wn wp wr wsw rf rb rref cc} {
-        lappend values $name=[dict get $pick $name]
-    }
-    return "Xdut in out vdd en 0 drv_psplit [join $values]"
+    return [picker::instance Xdut $pick 0]
 }
 
 proc loss::table {title copies figures base} {
@@ -320,10 +317,8 @@ proc loss::main {extracted schematic folder} {
     # The folder is emptied first, so one that holds a run, the project or
     # the working folder is refused
     set folder [file normalize $folder]
-    set parts [file split $folder]
     foreach held [list $extracted $schematic $root [pwd]] {
-        set inside [file split [file normalize $held]]
-        if {[lrange $inside 0 [llength $parts]-1] eq $parts} {
+        if {[pool::holds $folder $held]} {
             error "$folder would be emptied, and it holds $held"
         }
     }

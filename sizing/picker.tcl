@@ -127,3 +127,13 @@ proc picker::choose {finalists} {
     }
     return $best
 }
+
+# The instance line of a pick (as sizing/pick.tcl writes it) between in, out,
+# vdd, en and the ground node given
+proc picker::instance {name pick ground} {
+    set line "$name in out vdd en $ground drv_[dict get $pick topology]"
+    dict for {key value} [dict remove $pick topology] {
+        append line " $key=$value"
+    }
+    return $line
+}

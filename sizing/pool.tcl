@@ -34,6 +34,12 @@ proc pool::spiceinit {folder} {
     } \n]\n
 }
 
+# Whether a path is the folder or lies inside it
+proc pool::holds {folder path} {
+    set parts [file split [file normalize $folder]]
+    return [expr {[lrange [file split [file normalize $path]] 0 [llength $parts]-1] eq $parts}]
+}
+
 proc pool::start {name folder deck} {
     variable running
     file delete -force $folder
@@ -124,8 +130,7 @@ proc pool::run {jobs {workers {}} {progress 0}} {
 
         # Each folder is emptied before its run, so one that holds the working
         # folder is refused rather than deleted.
-        set parts [file split $folder]
-        if {[lrange [file split [file normalize [pwd]]] 0 [llength $parts]-1] eq $parts} {
+        if {[holds $folder [pwd]]} {
             error "job $name would empty $folder, which holds the working folder"
         }
         lappend names $name

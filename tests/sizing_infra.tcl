@@ -213,6 +213,13 @@ case pool_working_folder {
     fails {pool::run [list [list here . [divider 2]]] 2} {here}
 }
 
+case pool_holds {
+    expect {[pool::holds /project/a /project/a]} "a folder does not hold itself"
+    expect {[pool::holds /project/a /project/a/b/c]} "/project/a does not hold /project/a/b/c"
+    expect {![pool::holds /project/a/b /project/a]} "/project/a/b holds /project/a"
+    expect {![pool::holds /project/a /project/ab]} "/project/a holds /project/ab"
+}
+
 case pool_values {
     set values [pool::values "Circuit: x\ngain_db = 1.234560e+01\n  idd = -3.5e-03\nratio=0.5\nv\[0\] = 1.0\nnote = failed\nNo. of Data Rows : 1\n"]
     expect {$values eq {gain_db 1.234560e+01 idd -3.5e-03 ratio 0.5}} "values: $values"

@@ -156,10 +156,7 @@ set pick_vdd 1.62
 # The pick of sizing/pick.tcl as a cell, followed by the candidates
 proc pick_cell {} {
     source sizing/pick.tcl
-    set instance "Xdrive in out vdd en vss drv_[dict get $pick topology]"
-    dict for {name value} [dict remove $pick topology] {
-        append instance " $name=$value"
-    }
+    set instance [picker::instance Xdrive $pick vss]
     set channel [open sizing/candidates.spice]
     set candidates [read $channel]
     close $channel
