@@ -1,14 +1,15 @@
 # CI time budget
 
 CI must end within 60 minutes on a 2-core machine. We measure it by running the whole
-CI script in a fresh clone, as a newcomer would, with an empty HOME and only PATH, the
-PDK variables and CI set, pinned to two cores:
+CI script in a fresh clone, as a newcomer would, with an empty HOME and only PATH and the
+PDK variables set, pinned to two cores:
 
-    env -i HOME=$(mktemp -d) PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A CI=true taskset -c 0,1 bash .ci/run
+    env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A taskset -c 0,1 bash .ci/run
 
-The run below was made on 2026-12-23 at commit `9cbb164`, on the development machine
-with the Debian packages already installed. `PYTHON_EXE` was unset, so the pin check ran
-under Debian's `python3` (KLayout module 0.30.8). Each stage's time is the one `.ci/run`
+The run below was made on 2026-12-23 at commit `385aa1e`, on the development machine
+with the Debian packages already installed. `.ci/run` made its own empty HOME, and
+`PYTHON_EXE` was unset, so the pin check ran under Debian's `python3` (KLayout module
+0.30.8). Each stage's time is the one `.ci/run`
 printed, and the lines under the test stage are the times that signoff printed for its
 checks or that we measured for one step alone under `taskset -c 0,1`.
 
@@ -17,16 +18,16 @@ checks or that we measured for one step alone under `taskset -c 0,1`.
 | install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, xschem, KLayout, signoff and the PDK are present | 0 s |
 | prims | `make prims`: every variant of the seven primitives (46 cells), netlist and layout | 7 s |
-| test | `make test`: the driver's layout and xschem netlist, `make loss`, 352 own tests in thirteen scripts, and both sign-off runs | 298 s |
-| total | sum of the stages | 308 s |
+| test | `make test`: the driver's layout and xschem netlist, `make loss`, 353 own tests in thirteen scripts, and both sign-off runs | 301 s |
+| total | sum of the stages | 311 s |
 
 | part of the test stage | time |
 |---|---|
 | `make loss` (two `signoff sim` points and 19 decks), measured alone | 10 s |
 | `tests/driver_loss.tcl` (50 cases, three runs of the breakdown), measured alone | 18 s |
 | `tests/driver_benches.tcl` (5 cases on stand-ins), measured alone | 0.1 s |
-| driver sign-off, spec: op at tt, ac at 63 points of the gain row and 7 stretch corners | 52 s |
-| driver sign-off, faults: four new entries (`halved_nfet` and `open_feedback`, each `lvs` and `spec:gain`) and the two earlier ones | 99 s |
+| driver sign-off, spec: op at tt, ac at 63 points of the gain row and 7 stretch corners | 49 s |
+| driver sign-off, faults: four new entries (`halved_nfet` and `open_feedback`, each `lvs` and `spec:gain`) and the two earlier ones | 100 s |
 
 The ac bench costs about 1.5 core-seconds a point on the rc extraction with KLU, so the
 gain row's 63 points take about 50 s on two cores, and each `spec:gain` fault entry the
