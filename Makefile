@@ -78,6 +78,10 @@ test: prims driver loss
 	tclsh tests/driver_checks.tcl
 	tclsh tests/driver_benches.tcl
 	tclsh tests/driver_loss.tcl
+	tclsh tests/driver_tran.tcl
+	tclsh tests/driver_step_noise.tcl
+	tclsh tests/driver_enable.tcl
+	tclsh tests/driver_leak.tcl
 	signoff run signoff/prims.toml
 	signoff run signoff/txdriver.toml
 

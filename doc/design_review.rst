@@ -4,9 +4,10 @@ Design review findings
 The project architecture went through one design review before any design work
 started, and further rounds when the disabled state and the layout of the gain devices
 changed (second round), after the sizing pick (third round) and when the leak bench,
-the Monte Carlo method and the next release were planned (fourth round). The table
-below lists the findings DR1 to DR24 with the fix now in the architecture and the test
-or run that covers each one. A row marked open names the part of the architecture
+the Monte Carlo method and the next release were planned (fourth round), and when the
+transient benches were fitted into CI's time (fifth round). The table below lists the
+findings DR1 to DR28 with the fix now in the architecture and the test or run that
+covers each one. A row marked open names the part of the architecture
 whose build will cover it. Later work that changes the architecture gets the same
 review and adds its findings here as new rows.
 
@@ -48,15 +49,16 @@ review and adds its findings here as new rows.
        on (the failure seen in the thesis) settles in zero time.
      - The enable bench prints no figure unless the final gain meets the gain row.
        The sizing study predicts ``weak_switch``, and a predicted miss is listed.
-     - Partly covered. The start-up deck of the sizing study
-       (``sizing/transient.tcl``) prints no figure when the final gain is under
-       7 dB, which ``tests/sizing_transient.tcl`` checks on a stand-in of 6 dB.
-       On the sizing pick, ``weak_switch`` gives a final gain of 6.77 and 6.47 dB
-       at ss and ``ss_rc_high``, so no figure is printed and the row fails
-       (``doc/sizing.md``).
-
-       open: the driver's enable bench case with the switch gate tied low, which
-       must print no figure (Specification)
+     - Covered by ``tests/driver_enable.tcl``: the cases
+       ``switch_tied_low_ss_rc_high`` and ``switch_tied_low_ss`` tie the series
+       switches' gates low in a copy of the schematic's netlist, the final gain is
+       -20 dB and no figure is printed. The stand-in cases ``standin_gain_above_7db`` and
+       ``standin_gain_below_7db`` put the final gain just either side of the row. The fault
+       entry ``weak_switch_enable`` in ``signoff/txdriver.toml`` is caught on the
+       extraction, where the weak switch leaves 6.30 and 6.01 dB at ss and
+       ``ss_rc_high`` and the bench prints no figure (``doc/txdriver.md``). On the
+       schematic the same fault still gives 8.02 and 7.71 dB, so the catch rests on
+       the layout loss.
    * - DR4
      - high
      - ``halved_nfet`` may pass ``spec:gain``. With the mirror bias the stage
@@ -146,8 +148,11 @@ review and adds its findings here as new rows.
        about 2 GB, and eight of them in parallel exceed 24 GiB.
      - Every transient bench saves only the vectors it measures and writes no
        rawfile. The runner does not run beside signoff.
-     - open: the peak memory of the enable bench in its report (Benches, CACE and
-       the runner)
+     - Covered. One enable run on the extraction at ``ss_rc_high``, 1.62 V, -40 C
+       takes 85 s of one core and 105 MB at its peak, measured with
+       ``/usr/bin/time -v`` on a copy of signoff's run folder (``doc/txdriver.md``).
+       Every transient bench (``tran``, ``enable``, ``step``) saves only ``in`` and
+       ``out`` and writes no rawfile.
    * - DR12
      - medium
      - A high-ohmic bias resistor on the pfet gate breaks the 100 ns start-up. With
@@ -180,13 +185,15 @@ review and adds its findings here as new rows.
        bench starts from the settled disabled state, and the leak bench prints
        ``vout_drop_v`` (the supply minus ``out``, renamed from ``vout_off_v`` in
        the third round) as a row of our own.
-     - Partly covered. The hold pfet (instance ``hold``, cell ``pd_switch_hold``,
-       1 um) is in the schematic ``xschem/txdriver.sch`` and in the layout, and
-       the driver's LVS in ``signoff run signoff/txdriver.toml`` matches it
+     - Covered. The hold pfet (instance ``hold``, cell ``pd_switch_hold``, 1 um) is
+       in the schematic ``xschem/txdriver.sch`` and in the layout, and the driver's
+       LVS matches it. In ``signoff run signoff/txdriver.toml`` the off-current row
+       holds at ff and ``ff_rc_low``, 85 C, with 3.85 nA at worst, and the own rows
+       ``vout_drop`` and ``vout_drop_cold`` hold ``out`` within 12.3 uV of the supply.
+       The enable bench starts from the settled disabled state and prints no
+       figure unless ``out`` is within 0.1 V of the supply before the edge, which
+       the case ``no_hold_gives_no_figure`` of ``tests/driver_enable.tcl`` checks
        (``doc/txdriver.md``).
-
-       open: the off-current row at ff and ``ff_rc_low``, 85 C, and the own
-       ``vout_drop_v`` row, in the driver's signoff run (The driver)
 
        The second review's case 1 raised the same failure and suggested a
        ``pd_switch`` nfet from ``out`` to vss. The hold pfet replaces it, because
@@ -230,8 +237,15 @@ review and adds its findings here as new rows.
      - The leak bench lists ``idd_off_ua`` in ``as_printed`` if the extracted
        worst figure falls in that window, and one off-current point is compared
        with a separate simulation of the leakage paths.
-     - open: the off-current row at ff and ``ff_rc_low``, 85 C, and the leakage
-       comparison test (Benches, CACE and the runner)
+     - Covered. The extracted worst figure is 3.85 nA at ff, 85 C, 1.98 V, which
+       signoff accepted as printed, so ``idd_off_ua`` is not listed in
+       ``as_printed`` (``doc/txdriver.md``). ``tests/driver_leak.tcl`` compares that
+       point with a deck of the leakage paths, each device alone at the bench's
+       node levels (ratio 1.17 into vss and 1.03 from vdd, within 1.5), and with
+       one switch finger by hand (ratio 1.09). The sizing study's 3.3 nA is right:
+       the 80 um series switches leak 3.04 nA of it at 85 C with their drain at
+       1.65 V, and the "15 times the kit's device leakage" compared against the
+       same switches at 27 C.
    * - DR17
      - medium
      - A multi-finger device written as total W with nf is binned by its total W
@@ -320,8 +334,12 @@ review and adds its findings here as new rows.
        while at -40 C it drops by 0.5 to 1.1 V.
      - The row also holds at -40 C at tt and ss, 1.62 and 1.98 V, and an own
        planted fault ``no_hold`` removes the hold pfet.
-     - open: the own row at the cold points and the ``no_hold`` fault
-       (Specification, Planted faults)
+     - Covered by the own rows ``vout_drop`` and ``vout_drop_cold`` in
+       ``signoff/txdriver.toml`` and the fault entry ``no_hold``, which removes the
+       hold pfet from schematic and layout and is caught by ``vout_drop_cold``.
+       Without the hold the extracted driver's ``out`` drops by 1.11 to 1.39 V at
+       the cold points and by 3.8 to 5.0 mV at ff, 85 C, which is larger than the
+       0.5 to 1.1 V that the review saw (``doc/txdriver.md``).
    * - DR24
      - medium
      - ``as_printed`` on ``idd_off_ua`` also turns off signoff's check of a figure
@@ -329,5 +347,52 @@ review and adds its findings here as new rows.
      - ``as_printed`` is used only if the extracted worst figure falls in the
        window, an own row then holds ``idd_off_ua`` at least 0, and the one-point
        comparison is signed, with a sign-flipped case that must fail.
-     - open: the leak bench's sign row and the signed comparison test (Benches,
-       CACE and the runner)
+     - Covered. ``as_printed`` is not used, because the extracted worst figure lies
+       outside the window, so signoff's sign check stays on and no sign row is
+       needed. The one-point comparison in ``tests/driver_leak.tcl`` is signed: a
+       copy of the bench's figure with its sign flipped fails, as do zero and
+       negative figures on either side and ratios just past 1.5 in both
+       directions.
+   * - DR25
+     - medium
+     - KLU stops the noise bench. With ``.option klu`` the noise analysis prints
+       "Noise simulation is not (yet) supported with 'option KLU'" and no figure,
+       and signoff voids a run with an error line.
+     - The noise deck sets ``option sparse`` before ``noise``.
+     - Covered by ``tests/driver_step_noise.tcl``: ``noise_drawn_under_klu`` runs
+       the deck under the configuration's options and gets its figure, and
+       ``noise_needs_sparse`` shows that a copy without the line fails with the
+       KLU message. The extraction gives 6.79 nV/rtHz at tt (``doc/txdriver.md``).
+   * - DR26
+     - medium
+     - A 0.3 dB acceptance between the enable run's final value and the ac gain
+       eases the row. A schematic with Rb 2.15 times larger ends a 200 ns run
+       0.111 dB under the ac gain and reports 99.2 ns, against 100.6 ns settled.
+     - Accept at most 0.1 dB, stop 300 ns or more after the edge, and measure
+       against a window of 1 dB less the gap.
+     - Covered by ``tests/driver_enable.tcl``: ``cut_short_120ns`` prints no figure
+       (0.41 dB short of the ac gain) and ``cut_short_200ns`` the same time as the
+       full run, ``rb_segments_6.6um`` settles in 102.1 ns and fails the row, and
+       the stand-in cases ``standin_gap_*`` put the gap just inside and just past 0.1 dB in
+       both signs.
+   * - DR27
+     - medium
+     - The enable bench was defined twice, against the output amplitude after 1 us
+       and against the last 50 ns of a short run. The first would take about half
+       of CI's core time.
+     - One definition: the per-period gain over a run of 300 ns or more after the
+       edge.
+     - Covered by ``benches/enable.sp`` and its time per point in the CI time
+       budget (``doc/ci_budget.md``).
+   * - DR28
+     - low
+     - The acceptance fails a good design unless the tone and the reference are
+       fixed. The settled tone gain sits 0.037, 0.13 and 0.40 dB under the ac gain
+       for 10, 50 and 100 mV at the source, and dividing by the source moves the
+       gain by about 0.25 dB.
+     - A 10 mV tone at the source, and the per-period gain against the fundamental
+       at the ``in`` pin.
+     - Covered by ``benches/enable.sp``: on the extraction the settled run sits
+       0.032 and 0.033 dB under the ac gain at ss and ``ss_rc_high``
+       (``doc/txdriver.md``). The FFT check against the ac gain will use the same
+       tone.

@@ -96,6 +96,41 @@ proc bench_on {deck stand_in parameters {control {}}} {
     return $output
 }
 
+# The deck's text with each FROM replaced by its TO; every FROM must be found
+proc edited {text edits} {
+    foreach {from to} $edits {
+        expect {[string first $from $text] >= 0} "the deck holds no '$from'"
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
+# Run a bench deck on a netlist of the driver (the schematic's by default) at
+# a kit corner, under the configuration's options as signoff writes them.
+# CORNER is a dict of process, res and cap (typical, high or low); EDITS are
+# pairs of text to replace in the deck. Returns ngspice's output.
+proc bench_at {deck corner temp vdd {cells build/driver/txdriver.spice} {edits {}}} {
+    if {[info commands ::corners::header] eq ""} {
+        source sizing/corners.tcl
+    }
+    expect {[file isfile $cells]} "no netlist $cells"
+    set header [corners::header $corner $temp $vdd]
+    expect {[string first ".option seed=1\n" $header] >= 0} "the header sets no seed option"
+    set header [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+    set channel [open $deck]
+    set text [read $channel]
+    close $channel
+    set text [edited $text $edits]
+    set script [file rootname [file tail $::argv0]]
+    set folder [file join build tests $script [file rootname [file tail $deck]]]
+    file mkdir $folder
+    set path [file join $folder edited.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [bench_on $path "$header.include [file normalize $cells]" ""]
+}
+
 # A copy of the project files that a deliberate test bug touches, with the
 # patch applied, in a folder of its own. Returns the folder.
 proc broken_copy {patch} {
