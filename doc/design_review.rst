@@ -161,7 +161,10 @@ review and adds its findings here as new rows.
        ``enable_settle`` at ss and ``ss_rc_high``, 1.62 V and -40 C.
      - Covered. The pick keeps 10 k feedback and 12.5 k bias resistors with 1 pF
        coupling capacitors, and its start-up figure is 75.0 ns at worst over ss
-       and ``ss_rc_high``, 1.62 V, -40 C (``doc/sizing.md``).
+       and ``ss_rc_high``, 1.62 V, -40 C (``doc/sizing.md``). The enable row in
+       ``signoff run signoff/txdriver.toml`` gives 80.7 ns on the extracted driver
+       at ``ss_rc_high``, and ``rb_segments_6.6um`` in ``tests/driver_enable.tcl``
+       shows that an Rb 1.46 times larger already fails the row.
    * - DR13
      - medium
      - No run varies Rref. The locked corners had typical passives and the kit's

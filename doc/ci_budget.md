@@ -6,36 +6,50 @@ PDK variables set, pinned to two cores:
 
     env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A taskset -c 0,1 bash .ci/run
 
-The run below was made on 2026-12-23 at commit `385aa1e`, on the development machine
+The run below was made on 2026-12-23 at commit `ab33101`, on the development machine
 with the Debian packages already installed. `.ci/run` made its own empty HOME, and
 `PYTHON_EXE` was unset, so the pin check ran under Debian's `python3` (KLayout module
 0.30.8). Each stage's time is the one `.ci/run`
 printed, and the lines under the test stage are the times that signoff printed for its
-checks or that we measured for one step alone under `taskset -c 0,1`.
+checks or that we measured for one step alone, on one core.
 
 | stage | what it runs | time |
 |---|---|---|
 | install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, xschem, KLayout, signoff and the PDK are present | 0 s |
 | prims | `make prims`: every variant of the seven primitives (46 cells), netlist and layout | 7 s |
-| test | `make test`: the driver's layout and xschem netlist, `make loss`, 353 own tests in thirteen scripts, and both sign-off runs | 301 s |
-| total | sum of the stages | 311 s |
+| test | `make test`: the driver's layout and xschem netlist, `make loss`, 415 own tests in seventeen scripts, and both sign-off runs | 610 s |
+| total | sum of the stages | 620 s |
 
 | part of the test stage | time |
 |---|---|
-| `make loss` (two `signoff sim` points and 19 decks), measured alone | 10 s |
-| `tests/driver_loss.tcl` (50 cases, three runs of the breakdown), measured alone | 18 s |
-| `tests/driver_benches.tcl` (5 cases on stand-ins), measured alone | 0.1 s |
-| driver sign-off, spec: op at tt, ac at 63 points of the gain row and 7 stretch corners | 49 s |
-| driver sign-off, faults: four new entries (`halved_nfet` and `open_feedback`, each `lvs` and `spec:gain`) and the two earlier ones | 100 s |
+| `make loss` (two `signoff sim` points and 19 decks) | 10 s |
+| `tests/driver_loss.tcl` (50 cases) | 18 s |
+| `tests/driver_tran.tcl` (9 cases, schematic and stand-ins) | 9 s |
+| `tests/driver_step_noise.tcl` (13 cases) | 9 s |
+| `tests/driver_enable.tcl` (30 cases) | 23 s |
+| `tests/driver_leak.tcl` (10 cases, one extracted op point) | 3 s |
+| driver sign-off, spec: every bench at every point of its rows | 298 s |
+| driver sign-off, faults: eight entries, each rebuilt and run again on its row | 130 s |
 
-The ac bench costs about 1.5 core-seconds a point on the rc extraction with KLU, so the
-gain row's 63 points take about 50 s on two cores, and each `spec:gain` fault entry the
-same again after its rebuild. The previous measurement, at commit `aaf7aff` before the
-ac bench, took 156 s with 297 own tests.
+The driver's benches cost, per point on the rc extraction with KLU and one core (from
+single runs on the development machine at `ab33101`):
 
-Most of the budget is still free. The driver's remaining benches (tran, leak, enable, mc
-with 40 samples) and their planted faults will start a few hundred more ngspice runs on
-the extracted netlist of about 5,200 resistors, and the transients cost far more per run
-than the ac bench, so this table is measured again when they land. On this machine an ngspice run loads the kit's models in well
-under a second, not the 4.5 s that the plan assumed.
+| bench | points in the sign-off run | time per point | run length |
+|---|---|---|---|
+| op | 1 | about 1 s | operating point |
+| ac | 63 and 7 stretch corners | about 1.5 s | two sweeps |
+| tran | 6 | 66 s at ss, -40 C (75 s beside other runs) | 22 steps of 11.4 ns, 251 ns |
+| leak | 10 | under 1 s | operating point |
+| enable | 2 | 77 s at ss, 85 s at `ss_rc_high`, 105 MB | 303.6 ns |
+| step | 1 | 38 s, 119 MB | 140 ns |
+| noise | 1 | 3 s | one frequency |
+
+The spec therefore costs about 14 core-minutes, nearly all of it in the six compression
+and two start-up points. The fault entries add the `weak_switch_enable` entry's two
+start-up runs, which stop at a low final gain and take about 26 s each, the `no_hold`
+entry's four operating points, and the `spec:gain` entries' 63 ac points each, with a
+rebuild of the driver per entry. The whole CI run uses about 10 of its 60 minutes, and
+the Monte Carlo's 40 samples and their fault entry (ac points of about 1.5 s) will add
+little. The previous measurement, at commit `385aa1e` before the transient benches,
+took 311 s with 353 own tests.

@@ -171,7 +171,25 @@ The two coupling capacitors take 993 um2 of the area, and the two tied-off devic
 20 um2. The floorplan leaves about 30 x 13 um free below the gain stage and to the right
 of the lower capacitor, which a later revision can use.
 
-The other rows of the specification stand in `signoff/pending` until their benches exist.
+Every binding row, with its worst point on the schematic and on the extraction, is in
+the table below. The extracted figures are those of the sign-off run in the CI run of
+`.ci/run` at commit `ab33101`, and the schematic figures come from
+`signoff sim signoff/txdriver.toml BENCH --schematic` at the same commit (the gain's at
+`90a3013`). The Monte Carlo row `gain_mc` is not built yet and stands in
+`signoff/pending`.
+
+| row | limit | schematic, worst | extracted, worst | worst point | margin, extracted |
+|---|---|---|---|---|---|
+| gain | at least 7 dB | 10.33 dB | 8.73 dB | `ss_rc_high`, 1.62 V, -40 C | 1.73 dB |
+| supply_current | at most 3 mA | 0.919 mA | 0.862 mA | tt, 1.8 V, 27 C | 71 % |
+| swing_1db | at least 0.8 Vpp | 1.082 Vpp | 0.987 Vpp | ss, 1.62 V, -40 C | 23 % |
+| off_current | at most 2 uA | 3.28 nA | 3.85 nA | ff, 85 C, 1.98 V | three decades |
+| enable_settle | at most 100 ns | 73.6 ns | 80.7 ns | `ss_rc_high`, 1.62 V, -40 C | 19 % |
+| vout_drop (own) | at most 0.1 V | 10.7 uV | 12.3 uV | ff, 85 C, 1.98 V | |
+| vout_drop_cold (own) | at most 0.1 V | 0.06 uV | 0.56 uV | ss, -40 C, 1.98 V | |
+
+The stretch rows print 6.79 nV/rtHz of output noise and a supply-step time of 21.4 ns at
+tt on the extraction, next to the s11, bandwidth and area figures above.
 
 ## Gain
 
@@ -308,6 +326,12 @@ needs those figures, preferably from the transient benches on the extraction, an
 study's candidates should first draw the pfet and the mirror reference with the finger
 counts of the layout. This stands in `signoff/pending`.
 
+The transient benches now give the drawn pick's own figures on the extraction (the
+sign-off run at commit `ab33101`). Its swing is 0.987 Vpp at worst, which meets the
+study's 0.96 Vpp target. Its start-up is 80.7 ns at `ss_rc_high`, which misses the
+80 ns target (the row's 100 ns less 20 %) by 0.7 ns, against the study's 75.0 ns on the
+candidate without layout. Both rows themselves are met, with 23 % and 19 % to spare.
+
 ## Planted faults in the gain stage
 
 | fault | what the patch does | entry | result in the sign-off run |
@@ -326,3 +350,200 @@ it. The results are from `signoff run signoff/txdriver.toml` at commit `90a3013`
 run prints no figure for a fault entry that is not caught, so the halved copy's 7.59 dB
 comes from `signoff sim signoff/txdriver.toml ac` on a copy of the project with the
 patch applied, at the same commit.
+
+## Compression
+
+The compression bench (`benches/tran.sp`) drives a 1.4 GHz tone whose amplitude is
+stepped up in one transient. The first step is 10 mV at the source, and its gain is the
+small-signal gain of the run. The steps after it start at 40 mV and rise by 1 dB each,
+up to 0.4 V. Each step lasts 16 periods. The first 12 let the bias settle and the last 4
+give the fundamentals of `out` and `in` by a Fourier sum over whole periods. The 1 dB
+point is interpolated in input dB between the first step compressed by 1 dB or more and
+the step before it, and `swing_vpp` is twice the output fundamental there. The envelope
+changes only at whole periods, where the sine crosses zero, so the source never jumps.
+A run whose last step is compressed by less than 1 dB prints no swing.
+
+The step length follows the bias nodes. A large signal moves the level of `out`, and
+`gn` follows it through Rf inside the stage's own loop, which makes most of its move
+within 1.5 ns on the extraction. `gp` is tied to the mirror through Rb and its coupling
+capacitor, a time constant of about 15 ns, but it moves by less than 2 mV at 0.15 V of
+input, so its tail changes the output amplitude by 0.3 % at most. Twelve periods
+(8.6 ns) settle `gn` many times over. `tests/driver_tran.tcl` runs the schematic at
+`ss_rc_high`, 1.62 V, -40 C with steps twice as long and requires the swing to move by
+less than 2 %. The same comparison on the extraction at ss, 1.62 V, -40 C, run once
+outside CI with the tests' `bench_at` on the bench of commit `ab33101`, gave 0.987 and
+0.983 Vpp, 0.36 % apart.
+
+| point | schematic (Vpp) | extracted (Vpp) | small-signal gain, extracted (dB) |
+|---|---|---|---|
+| ss, 1.62 V, -40 C (worst) | 1.082 | 0.987 | 9.13 |
+| ss, 1.62 V, 27 C | 1.191 | 1.083 | 9.30 |
+| ss, 1.62 V, 85 C | 1.231 | 1.146 | 9.28 |
+| `ss_rc_high`, 1.62 V, -40 C | 1.109 | 1.044 | 8.70 |
+| `ss_rc_high`, 1.62 V, 27 C | 1.183 | 1.078 | 8.93 |
+| `ss_rc_high`, 1.62 V, 85 C | 1.226 | 1.134 | 8.94 |
+
+The row asks for 0.8 Vpp, so the worst point has 23 % to spare. The figures come from
+`signoff sim signoff/txdriver.toml tran` on the extraction and with `--schematic`, at
+commit `ab33101`. The small-signal gain of the run sits within 0.03 dB of the ac bench at
+the same points, because the first step is small.
+
+The swing is compared by hand with the supply headroom. A stage that saturates like a
+tanh at amplitude A reaches its 1 dB point at an output amplitude of 0.635 A, so its
+1 dB swing is 1.27 A. Taking A as the distance from the level of `out` to the nearer
+rail (the switch node `sn` below, `vdd` above), the schematic at `ss_rc_high`, 1.62 V,
+-40 C has 0.78 V of headroom and the model gives 0.99 Vpp against the bench's 1.11 Vpp.
+The test holds the two within 30 %, which catches a factor of 2 either way. Stand-ins
+with known answers check the measurement itself: a linear gain of ten prints its
+20 dB and no 1 dB point, a tanh stage gives its 1 dB point within 1 % (the rest is the
+interpolation over a 1 dB step), and a tanh whose last step is compressed by 0.95 dB
+prints no swing where one at 1.05 dB does.
+
+## Start-up
+
+The enable bench (`benches/enable.sp`) starts from the operating point with `en` low,
+which is the settled disabled state, and steps `en` high four periods into the run with
+a 10 mV tone at the source. Every period of `out` and of the `in` pin is fitted with an
+offset, a slope and the tone, because the output level moves by about a volt during
+start-up and a slope would leak into the sine term. The per-period gain is the ratio of
+the two tones. The run stops 300 ns after the edge, and the final value is the mean
+gain over the last 50 ns (70 periods). The same deck first runs `op` and `ac` with `en`
+high, and `settle_ns` is printed only when three things hold:
+- `out` is within 0.1 V of the supply just before the edge,
+- the final value is within 0.1 dB of the ac gain,
+- the final value meets the 7 dB gain row.
+
+`settle_ns` is the end of the last period whose gain lies outside a window of 1 dB
+less that gap around the final value. A run that has not quite settled ends further
+from the ac gain and gets a narrower window, so it can only report a longer time. A
+dead or weak switch gives a low final gain and no figure, which fails the row.
+
+| point | schematic (ns) | extracted (ns) | final gain, extracted (dB) | gap to ac (dB) |
+|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 57.1 | 64.3 | 9.124 | 0.032 |
+| `ss_rc_high`, 1.62 V, -40 C (worst) | 73.6 | 80.7 | 8.699 | 0.033 |
+
+The row allows 100 ns, so the worst point has 19 % to spare. The figures come from
+`signoff sim signoff/txdriver.toml enable`, on the extraction and with `--schematic`,
+at commit `ab33101`. One run on the extraction at `ss_rc_high` took 85 s of one core and
+105 MB at its peak (`/usr/bin/time -v ngspice -b run.sp` in a copy of that run's
+folder), because the bench saves only `in` and `out` and writes no rawfile.
+
+Start-up is set by the pfet gate. When `en` rises the pull-up on `bias` lets go, and
+`gp` must fall by about Vsg from the supply through Rb into its coupling capacitor and
+the gain pfet's gate, with time constant tau_p = Rb (Ccp + Cgg). The gain is within
+1 dB once `gp` is within dv = (1 - 10^(-1/20)) Id / gm of its final level, so the time
+is about tau_p ln((VDD - Vgp) / dv). `gn` falls through Rf with a shorter constant and
+does not set the time. With values read from the operating point, the model gives
+75.0 ns at `ss_rc_high` (tau_p 16.2 ns) and 58.6 ns at ss (tau_p 12.8 ns), against
+73.6 and 57.1 ns from the bench on the schematic. `tests/driver_enable.tcl` holds the
+two within 0.8 to 1.25, and the same model with tau_p doubled or halved fails.
+
+The same test script checks the bench's conditions on the schematic and on stand-ins:
+- with the series switches' gates tied low the final gain is -20 dB, and no figure is
+  printed (DR3),
+- a run cut short at 120 ns after the edge ends 0.41 dB under the ac gain and prints no
+  figure, and one cut at 200 ns gives the same 73.6 ns as the full run (DR26),
+- Rb segments of 6.6 um instead of 4.185 um (Rb 1.46 times larger) settle in 102.1 ns
+  and fail the row, and 6.3 um segments give 98.6 ns,
+- without the hold pfet `out` sits at 0.37 V before the edge at ss and -40 C, and no
+  figure is printed,
+- behavioural stand-ins check each condition just inside and just past its bound, and
+  that the last excursion outside the window sets the time.
+
+## Disabled state
+
+With `en` low the leak bench (`benches/leak.sp`) prints the supply current
+`idd_off_ua` and `vout_drop_v`, the supply minus the level of `out`. The locked row
+holds the current at ff and `ff_rc_low`, 85 C. Two rows of our own in
+`signoff/txdriver.toml` hold the drop to 0.1 V, one at the same points (`vout_drop`)
+and one at -40 C at tt and ss, 1.62 and 1.98 V (`vout_drop_cold`). The cold row is the
+one that can see a missing hold pfet, because when hot the leakage alone keeps `out`
+near the supply.
+
+| point | `idd_off_ua`, schematic | `idd_off_ua`, extracted | `vout_drop_v`, extracted |
+|---|---|---|---|
+| ff and `ff_rc_low`, 85 C, 1.62 V | 0.00250 | 0.00294 | 11.0 uV |
+| ff and `ff_rc_low`, 85 C, 1.8 V | 0.00287 | 0.00337 | 11.5 uV |
+| ff and `ff_rc_low`, 85 C, 1.98 V (worst) | 0.00328 | 0.00385 | 12.3 uV |
+| tt, -40 C, 1.62 and 1.98 V | | 0.00012 and 0.00015 | 0.5 uV |
+| ss, -40 C, 1.62 and 1.98 V | | 0.00011 and 0.00014 | 0.6 uV |
+
+The figures come from `signoff sim signoff/txdriver.toml leak` on the extraction and
+with `--schematic`, at commit `ab33101`. The two ff corners give the same figures to the
+printed digit, because their passives carry no current while disabled. The worst
+current, 3.85 nA, is three decades under the 2 uA row. signoff fails a figure that
+seems to lack its unit's prefix, and 3.85 nA printed in uA lies just outside the range
+where it does so (the sign-off run accepted it). `idd_off_ua` is therefore not listed
+in the bench's `as_printed`, and signoff's own check of a figure met only by its sign
+stays on. A later change that brings the worst current under about 2 nA will need the
+listing and a row of our own that holds the current at least 0.
+
+Nearly all of the current is leakage of the open series switches. The gain nfet above
+them follows its gate, which Rf holds at the supply, so the switches' drain `sn` sits
+at 1.65 V at ff, 85 C, 1.98 V. `tests/driver_leak.tcl` checks this at that point in two
+ways. A deck of the leakage paths (`tests/cases/leak_paths.sp`), with every device
+alone at the node levels of the bench, gives 3.28 nA into vss (3.04 nA from the series
+switches, 0.21 nA from the reference switch and 0.03 nA from the junctions) and
+3.75 nA from vdd, against the bench's 3.85 nA. The test holds the bench within a factor
+of 1.5 of the paths, signed. One 2 um switch finger alone at 1.65 V leaks 88 pA, and
+the 40 fingers give 3.52 nA, which the test holds within 0.9 to 1.4 of the bench. The
+extraction reads 17 % more than the schematic. Magic extracts each switch as 20
+single-finger devices, and the kit's model gives a lone 2 um finger 88 pA against
+76 pA a finger for the schematic's 20-finger device.
+The n-well to substrate junction is in neither netlist, so its leakage is in no figure.
+
+The sizing study's 3.3 nA at this point is therefore right. The design review's
+estimate of a tenth of it compared against the same switches at 27 C, where they leak
+0.23 nA.
+
+The own planted fault `no_hold` removes the hold pfet from the schematic and the
+layout. LVS still passes, so only the level of `out` can catch it. On its extraction
+`out` drops by 1.12 and 1.37 V at tt and by 1.11 and 1.39 V at ss (-40 C, 1.62 and
+1.98 V), and `vout_drop_cold` fails at all four points. At ff and 85 C the drop is only
+3.8 to 5.0 mV, which the hot row alone would not see.
+
+## Supply step and noise
+
+Two stretch rows are measured at tt only. The step bench (`benches/step.sp`) starts
+from the operating point at 1.62 V with `en` high and a 10 mV tone, steps the supply to
+1.98 V five periods into the run, and fits each period as the enable bench does.
+`settle_ns` is the end of the last period outside 1 dB of the mean gain over the last
+50 ns, and it is printed only when that final value is within 0.1 dB of the ac gain at
+1.98 V. The run is 140 ns, because `gp` settles through Rb with about 17 ns on the
+extraction. The gain jumps up with the supply and decays to its final value from above.
+
+The noise bench (`benches/noise.sp`) prints the output noise density at 1.4 GHz.
+ngspice-45 has no noise analysis under KLU, which the configuration selects for every
+run, so the deck switches to the sparse solver before `noise` (DR25).
+
+| figure | schematic | extracted |
+|---|---|---|
+| `step.settle_ns` | 17.9 ns | 21.4 ns |
+| `noise.vn_out_nv` | 7.36 nV/rtHz | 6.79 nV/rtHz |
+
+The figures come from `signoff sim signoff/txdriver.toml step` and `noise` at tt, on
+the extraction and with `--schematic`, at commit `ab33101`. `tests/driver_step_noise.tcl`
+checks the noise bench against the thermal noise of a resistor into the 0.25 pF load
+(within 1 %), shows that the deck prints its figure under the configuration's options
+and fails without its `option sparse` line, and checks the step bench on stand-ins whose
+gain follows a filtered copy of the supply, in both senses, against times known by
+hand. On the extraction a run twice as long gives 22.1 ns, one period later, because
+the final value of the shorter run is 0.008 dB higher and that period's gain sits
+within 0.01 dB of the window's edge.
+
+## Planted faults in the switch and the hold
+
+| fault | what the patch does | entry | result in the sign-off run |
+|---|---|---|---|
+| `weak_switch` | both series switches cut from 20 fingers to 2 (8 um in all instead of 80 um), in the schematic and in `driver/txdriver.params` | `spec:enable_settle` | caught: the final gain is 6.30 dB at ss and 6.01 dB at `ss_rc_high`, so neither run prints a figure |
+| `no_hold` | the hold pfet on `out` removed from the schematic and the layout | `spec:vout_drop_cold` (own row) | caught: `out` drops by 1.11 to 1.39 V at all four cold points |
+
+Both patched copies pass LVS, so each fault is caught by its figure and not by a broken
+netlist. The weak switch is caught only after extraction. On the schematic the same
+patch still gives 8.02 and 7.71 dB of final gain and starts up in 54.3 and 69.3 ns,
+which would pass, so the catch rests on the 1.7 dB that the layout loses. The gain row
+also fails under this fault (6.03 dB at `ss_rc_high`, 1.62 V, -40 C), but no entry
+asks for it. The Monte Carlo entry of `weak_switch` comes with the mc bench. The
+results are from the sign-off run at commit `ab33101`, and the weak switch's schematic
+and gain figures from `signoff sim` on a copy of the project with the patch applied.
