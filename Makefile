@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing loss test clean
+.PHONY: all prims driver pictures signoff sizing loss checks test clean
 
 all: prims driver signoff
 
@@ -64,7 +64,26 @@ loss: prims driver
 	cp -r $(LOSS_RUN) build/loss/schematic
 	tclsh driver/loss.tcl build/loss/extracted build/loss/schematic build/loss/copies
 
-test: prims driver loss
+# Two checks of our own on the extracted driver: the ac gain against a
+# transient tone at tt and at the gain row's worst point, and the compression
+# point against a tanh model at the swing row's worst point
+CHECKS = build/checks
+SIM_RUNS = build/signoff/txdriver.sim
+
+checks: prims driver
+	rm -rf $(CHECKS)
+	mkdir -p $(CHECKS)
+	signoff sim signoff/txdriver.toml ac --corner tt --at temp=27 --at vdd=1.8
+	cp -r $(SIM_RUNS).ac/spec/ac/tt_temp_27.0_vdd_1.8 $(CHECKS)/ac_tt
+	signoff sim signoff/txdriver.toml ac --corner ss_rc_high --at temp=-40 --at vdd=1.62
+	cp -r $(SIM_RUNS).ac/spec/ac/ss_rc_high_temp_-40.0_vdd_1.62 $(CHECKS)/ac_worst
+	signoff sim signoff/txdriver.toml tran --corner ss --at temp=-40 --at vdd=1.62
+	cp -r $(SIM_RUNS).tran/spec/tran/ss_temp_-40.0_vdd_1.62 $(CHECKS)/tran_worst
+	tclsh driver/checks.tcl fft $(CHECKS)/ac_tt $(CHECKS)/fft_tt
+	tclsh driver/checks.tcl fft $(CHECKS)/ac_worst $(CHECKS)/fft_worst
+	tclsh driver/checks.tcl tanh $(CHECKS)/tran_worst $(CHECKS)/levels_worst
+
+test: prims driver loss checks
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl
@@ -82,6 +101,7 @@ test: prims driver loss
 	tclsh tests/driver_step_noise.tcl
 	tclsh tests/driver_enable.tcl
 	tclsh tests/driver_leak.tcl
+	tclsh tests/driver_compare.tcl
 	signoff run signoff/prims.toml
 	signoff run signoff/txdriver.toml
 

@@ -59,6 +59,15 @@ else
     let k = k + 1
   end
 
+  * the staircase, for the tanh check and the datasheet
+  let k = 0
+  while k < steps
+    let in_v = in_amplitude[k]
+    let out_v = out_amplitude[k]
+    echo staircase $&k $&in_v $&out_v
+    let k = k + 1
+  end
+
   let gain = db(out_amplitude / in_amplitude)
   let small_gain_db = gain[0]
   let compression = small_gain_db - gain

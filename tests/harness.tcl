@@ -105,18 +105,23 @@ proc edited {text edits} {
     return $text
 }
 
+# The kit's models at a corner, with the options that signoff writes
+proc kit_header {corner temp vdd} {
+    if {[info commands ::corners::header] eq ""} {
+        source sizing/corners.tcl
+    }
+    set header [corners::header $corner $temp $vdd]
+    expect {[string first ".option seed=1\n" $header] >= 0} "the header sets no seed option"
+    return [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+}
+
 # Run a bench deck on a netlist of the driver (the schematic's by default) at
 # a kit corner, under the configuration's options as signoff writes them.
 # CORNER is a dict of process, res and cap (typical, high or low); EDITS are
 # pairs of text to replace in the deck. Returns ngspice's output.
 proc bench_at {deck corner temp vdd {cells build/driver/txdriver.spice} {edits {}}} {
-    if {[info commands ::corners::header] eq ""} {
-        source sizing/corners.tcl
-    }
     expect {[file isfile $cells]} "no netlist $cells"
-    set header [corners::header $corner $temp $vdd]
-    expect {[string first ".option seed=1\n" $header] >= 0} "the header sets no seed option"
-    set header [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+    set header [kit_header $corner $temp $vdd]
     set channel [open $deck]
     set text [read $channel]
     close $channel
@@ -129,6 +134,76 @@ proc bench_at {deck corner temp vdd {cells build/driver/txdriver.spice} {edits {
     puts -nonewline $channel $text
     close $channel
     return [bench_on $path "$header.include [file normalize $cells]" ""]
+}
+
+# Binning of multi-finger fets, for every path that starts ngspice (DR17)
+
+# The kit's models at ss, -40 C and 1.62 V
+proc binning_header {} {
+    if {[info commands ::corners::read] eq ""} {
+        source sizing/corners.tcl
+    }
+    foreach corner [corners::read signoff/txdriver.limits.toml] {
+        if {[dict get $corner name] eq "ss"} {
+            return [corners::header $corner -40 1.62]
+        }
+    }
+    error "signoff/txdriver.limits.toml has no ss corner"
+}
+
+# The binning deck with the models after its title line
+proc binning_deck {} {
+    set channel [open tests/cases/binning.sp]
+    set text [read $channel]
+    close $channel
+    set title [string range $text 0 [string first \n $text]]
+    return $title[binning_header][string range $text [string length $title] end]
+}
+
+# What the group holds on the one log line that matches the pattern
+proc log_line {log pattern what} {
+    set matches [regexp -all -inline -line $pattern $log]
+    set count [expr {[llength $matches] / 2}]
+    if {$count == 0} {
+        error "no $what in the log"
+    }
+    if {$count > 1} {
+        error "$what printed $count times in the log"
+    }
+    return [string trim [lindex $matches 1]]
+}
+
+# Both fets of the binning deck must be in one bin, and the 20-finger fet must
+# carry 20 single fingers' current within 10 %. Returns the bin and the ratio.
+# Note that even in the right bin the 20-finger fet carries about 8 % more,
+# because its threshold is 6.6 mV lower.
+proc finger_binning {log} {
+    foreach device {xwide xone} {
+        set text [log_line $log "^\\s*model\\s+$device:(.*)\$" "model line for $device"]
+        if {![regexp {^\w+\.\d+$} $text]} {
+            error "garbled model for $device: '$text'"
+        }
+        set bin($device) $text
+    }
+    if {$bin(xwide) ne $bin(xone)} {
+        error "xwide is in bin $bin(xwide) but xone is in $bin(xone)"
+    }
+
+    foreach name {id_wide id_one} {
+        set text [log_line $log "^\\s*$name\\s*=(.*)\$" "$name line"]
+        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text] || [scan $text %g value] != 1} {
+            error "$name is '$text', not a number"
+        }
+        if {!($value > 0 && $value < Inf)} {
+            error "$name is $text, not a positive current"
+        }
+        set current($name) $value
+    }
+    set ratio [expr {$current(id_wide) / (20 * $current(id_one))}]
+    if {$ratio < 0.9 || $ratio > 1.1} {
+        error "the 20-finger fet carries [format %.4f $ratio] times the current of 20 single fingers, outside 0.9 to 1.1"
+    }
+    return [dict create bin $bin(xwide) ratio $ratio]
 }
 
 # A copy of the project files that a deliberate test bug touches, with the
