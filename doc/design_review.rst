@@ -268,8 +268,11 @@ review and adds its findings here as new rows.
        puts the wide fet in ``nshort_model.8`` and fails. signoff sets the mode
        itself. The loss breakdown (``driver/loss.tcl``) runs its decks through the
        same pool, and ``tests/driver_loss.tcl`` checks that each of its run
-       folders holds the pool's ``.spiceinit``. CACE, the runner and the independent checks are not built yet and
-       must get the same case when they are.
+       folders holds the pool's ``.spiceinit``. The two independent checks
+       (``driver/checks.tcl``) run their decks through the same pool, and
+       ``checks_bin_per_finger`` in ``tests/driver_compare.tcl`` runs the binning
+       deck there and finds the same bin and ratio. CACE and the runner are not
+       built yet and must get the same case when they are.
    * - DR18
      - high
      - A process draw written as a file of ``.param`` lines acts as mismatch,
@@ -397,5 +400,7 @@ review and adds its findings here as new rows.
        at the ``in`` pin.
      - Covered by ``benches/enable.sp``: on the extraction the settled run sits
        0.032 and 0.033 dB under the ac gain at ss and ``ss_rc_high``
-       (``doc/txdriver.md``). The FFT check against the ac gain will use the same
-       tone.
+       (``doc/txdriver.md``). The check of the ac gain against a transient tone
+       (``driver/checks.tcl``) uses the same 10 mV tone and the ``in`` pin, and its
+       tone sits 0.027 and 0.030 dB under the ac gain at tt and at the gain row's
+       worst point.

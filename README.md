@@ -20,7 +20,9 @@ schematic and layout pictures in `doc/` (committed, outside CI). `make sizing`
 runs the driver's sizing study (a few minutes on eight cores, outside CI) and rewrites
 `sizing/pick.tcl` when a finalist meets every target. `make loss` breaks the driver's
 gain loss from schematic to layout down by kind of parasitic at the gain row's worst
-point, and `make test` runs it first. CI runs
+point, and `make test` runs it first. `make checks` runs our two checks of the extracted
+driver (the ac gain against a transient tone, and the compression point against a tanh
+model), and `make test` runs it too. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 

@@ -532,6 +532,56 @@ hand. On the extraction a run twice as long gives 22.1 ns, one period later, bec
 the final value of the shorter run is 0.008 dB higher and that period's gain sits
 within 0.01 dB of the window's edge.
 
+## Two checks of the benches
+
+Two checks of our own reach the gain and the compression point a second way on the
+extracted driver, so that a wrong bench or a wrong measurement shows up as a
+disagreement. `make checks` runs both (`driver/checks.tcl`) and prints one line for
+each comparison, and `make test` runs it.
+
+The first compares the ac gain at 1.4 GHz with the gain of a 10 mV, 1.4 GHz tone in a
+transient. It takes signoff's ac run at the point, puts the tone on the same source,
+runs 20 periods to settle and 20 more, and writes `in` and `out` at 32 points a period.
+The Fourier sums over those last whole periods are made in Tcl, apart from ngspice's
+own arithmetic, and the two gains must agree within 0.5 dB.
+
+| point | ac (dB) | tone (dB) | difference |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 11.325 | 11.299 | -0.027 dB |
+| `ss_rc_high`, 1.62 V, -40 C (the gain row's worst) | 8.732 | 8.702 | -0.030 dB |
+
+The tone sits 0.03 dB under the ac gain, as the 10 mV tone of the enable bench does
+(DR28).
+
+The second compares the compression bench's `swing_vpp` with a tanh stage,
+v_out = A tanh(g v_in / A), within 10 %. g is the gain of the bench's small step, and
+A is the headroom of `out` at the operating point, the distance to the nearer of its
+two limits: `vdd` above and the switch node `sn` below. The check runs its own
+operating point on the bench's deck for the three levels. The model's 1 dB point is
+found by Fourier from the tanh, against the model's gain at the small step as the
+bench measures it. At the swing row's worst point (ss, 1.62 V, -40 C) `out` sits at
+0.847 V, so A is 0.773 V, and the model gives 0.983 Vpp against the bench's
+0.987 Vpp, a ratio of 1.004.
+
+We first took A from the bench's top step instead, as the level that makes the tanh
+pass through it. That gives A = 0.932 V and 1.185 Vpp, 17 % over the bench, because the
+extracted stage compresses gradually from small amplitudes (0.46 dB at 0.11 V on the
+`in` pin) and its output keeps rising towards the rails (0.84 V at 0.39 V in, 2.4 dB of
+compression). A tanh through the top step is too hard. The headroom is the usual hand
+estimate, and it is the one the check keeps. The figures come from `make checks` at
+commit `7e31631`.
+
+`tests/driver_compare.tcl` checks both on stand-ins with known answers: a divider
+buffered to a gain of one half, whose ac and tone gains both land within 0.01 dB of
+-6.02 dB, and a tanh stage with A = 0.5 V and g = 4 placed 0.9 V above ground, whose A
+the check finds exactly and whose swing it computes within 0.5 % of the hand value. A
+run folder whose ac figure is moved by 0.49 and 0.51 dB either way passes and fails, as
+does a swing moved to 1.099, 1.101, 0.901 and 0.899 times the model. Missing, empty and
+garbled logs, waveform files and staircase lines each fail, and so does a linear stage
+that never reaches its 1 dB point. The checks start ngspice through the same pool as
+the sizing study, whose `.spiceinit` sets the kit's `hsa` mode, and the test runs the
+binning deck there (DR17).
+
 ## Planted faults in the switch and the hold
 
 | fault | what the patch does | entry | result in the sign-off run |
