@@ -102,6 +102,7 @@ test: prims driver loss checks
 	tclsh tests/driver_enable.tcl
 	tclsh tests/driver_leak.tcl
 	tclsh tests/driver_compare.tcl
+	tclsh tests/driver_mc.tcl
 	signoff run signoff/prims.toml
 	signoff run signoff/txdriver.toml
 

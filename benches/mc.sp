@@ -1,0 +1,19 @@
+* driver gain and supply current for one Monte Carlo sample: 50 ohm source, 0.25 pF load, enabled
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vsource source 0 dc 0 ac 1
+Rsource source in 50
+Cload out 0 0.25p
+Xdut in out en vdd 0 txdriver
+
+.control
+op
+let idd_ma = -i(Vdd) * 1000
+print idd_ma
+ac lin 1 1.4g 1.4g
+let gain_db = db(v(out) / v(in))
+print gain_db
+.endc
+
+.end
