@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing loss checks test clean
+.PHONY: all prims driver pictures signoff sizing loss checks mc300 test clean
 
 all: prims driver signoff
 
@@ -83,6 +83,17 @@ checks: prims driver
 	tclsh driver/checks.tcl fft $(CHECKS)/ac_worst $(CHECKS)/fft_worst
 	tclsh driver/checks.tcl tanh $(CHECKS)/tran_worst $(CHECKS)/levels_worst
 
+# 300 Monte Carlo samples at the gain_mc row's point, with their statistics
+# and gain histogram, and the same seeds with mismatch alone; outside CI
+MC_RUNS = build/signoff/txdriver.sim.mc/spec/mc
+
+mc300: prims driver
+	rm -rf build/mc300
+	signoff sim signoff/txdriver.toml mc --samples 300
+	tclsh driver/mc_report.tcl $(MC_RUNS) build/mc300
+	tclsh driver/mc_mismatch.tcl $(MC_RUNS) build/mc300/mismatch
+	tclsh driver/mc_report.tcl build/mc300/mismatch/mc build/mc300/mismatch
+
 test: prims driver loss checks
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
@@ -103,6 +114,7 @@ test: prims driver loss checks
 	tclsh tests/driver_leak.tcl
 	tclsh tests/driver_compare.tcl
 	tclsh tests/driver_mc.tcl
+	tclsh tests/mc_report.tcl
 	signoff run signoff/prims.toml
 	signoff run signoff/txdriver.toml
 

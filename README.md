@@ -22,7 +22,9 @@ runs the driver's sizing study (a few minutes on eight cores, outside CI) and re
 gain loss from schematic to layout down by kind of parasitic at the gain row's worst
 point, and `make test` runs it first. `make checks` runs our two checks of the extracted
 driver (the ac gain against a transient tone, and the compression point against a tanh
-model), and `make test` runs it too. CI runs
+model), and `make test` runs it too. `make mc300` runs 300 Monte Carlo samples of the
+driver at the `gain_mc` row's point (outside CI, about a minute on eight cores) and writes
+their statistics and gain histogram into `build/mc300/`. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -41,7 +43,8 @@ tcl, patch, KLayout) and checks that the others are present:
 | tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
 | Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`), its tests and the layout picture |
 | patch | the tests' broken copies of our own checks |
-| gnuplot | the sizing study's plots (`make sizing` only) |
+| tcllib | `math::statistics` for the Monte Carlo report (`driver/mc_report.tcl`) |
+| gnuplot | the sizing study's plots and the Monte Carlo histogram (`make sizing` and `make mc300` only) |
 
 Our KLayout scripts run under `$PYTHON_EXE` where it is set, and under `python3` from
 PATH otherwise. That choice is made in one place, `prims/python.tcl`, which stops with a
