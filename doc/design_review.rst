@@ -39,9 +39,16 @@ review and adds its findings here as new rows.
        zero. Forty samples of mismatch alone would pass ``gain_mc``.
      - ``benches/process_draw.spice`` is generated from the kit's files and redefines
        every process parameter under our own names as one draw per run.
-     - open: a deck with two identical devices, which must show an equal process
-       part, a different mismatch part and a larger spread with the file than
-       without it (Monte Carlo)
+     - Covered. The process draw is a signoff ``command`` bench
+       (``benches/mc.tcl``) that writes each sample's own copies of the kit's
+       parameter files, with every term of ``benches/process.list`` set to a value
+       drawn from the sample's seed (``doc/montecarlo.md``). The list is generated
+       by ``benches/process_list.tcl``, so the file named in the fix is not used.
+       ``tests/driver_mc.tcl`` runs two of each device (nfet, pfet, res_high_po,
+       MIM) in one deck: ``process_equal_within_sample`` finds them equal with
+       mismatch off and different between seeds, and ``mismatch_differs`` finds
+       them different with mismatch on. The 40-sample ``gain_mc`` row runs on it in
+       ``signoff run signoff/txdriver.toml``.
    * - DR3
      - high
      - ``enable_settle`` cannot fail for a weak or dead switch. Because settling is
@@ -177,7 +184,10 @@ review and adds its findings here as new rows.
        whose worst point on the extracted driver is at ``ss_rc_high`` (8.73 dB at
        1.62 V and -40 C), and by ``corner_against_signoff`` (DR19). The loss
        breakdown (``make loss``) shows that Rref's resistance sets 3.8 % of the
-       stage current there (``doc/txdriver.md``).
+       stage current there (``doc/txdriver.md``). The process draw spreads the
+       res_high_po sheet resistance by the kit's 3.5 % in every Monte Carlo sample,
+       which ``spread_over_40_seeds`` in ``tests/driver_mc.tcl`` checks on the
+       simulated resistor.
    * - DR14
      - high
      - With ``en`` low nothing holds ``out``, the PA input or the gain nfet's gate.
@@ -284,8 +294,15 @@ review and adds its findings here as new rows.
      - Each process parameter is drawn once per sample, ``GAUSS(0, r, 1)`` is read
        as r times the nominal, the Vth sigmas come from the commented block, and
        the report says that oxide is not varied.
-     - open: the two-device test with a sigma check per parameter over 40 seeds
-       and a case with one parameter left out (Monte Carlo)
+     - Covered by ``tests/driver_mc.tcl``. ``spread_over_40_seeds`` checks the
+       sample sigma of every term of the kit's files over 40 seeds against the
+       kit's figure within 35 %, and the spread of the simulated res_high_po and
+       MIM devices against 3.5 and 2.7 %. The ``left_out_*`` cases drop the
+       res_high_po sheet resistance, the MIM density and both Vth terms from the
+       list in turn, and each sample then fails, and
+       ``spread_check_sees_a_constant`` shows that the sigma check fails on a term
+       left at its nominal. ``benches/process.list`` says that oxide thickness is
+       not varied, and ``doc/montecarlo.md`` repeats it.
    * - DR19
      - high
      - The check that the study builds corners as signoff does cannot fail. It ran
@@ -315,7 +332,13 @@ review and adds its findings here as new rows.
        bench that writes the sample's own copies of the kit's parameter files, or
        by ``alterparam`` for the Vth terms and ``alter`` on each res_high_po and
        MIM instance. The two-device test fails on any error or warning line.
-     - open: the two-device test and the ``gain_mc`` row (Monte Carlo)
+     - Covered. The ``command`` bench was chosen, because it can reach every term
+       as the kit writes it, where ``alter`` would need the instance names of the
+       extraction. ``warning_fails_the_sample`` and ``error_fails_the_sample`` in
+       ``tests/driver_mc.tcl`` show that a warning or error line in the sample's
+       ngspice log fails it, and the ``gain_mc`` row of
+       ``signoff run signoff/txdriver.toml`` runs on the bench
+       (``doc/montecarlo.md``).
    * - DR21
      - high
      - The next release's attenuator had no defined impedance. Between a VGA with

@@ -175,8 +175,9 @@ Every binding row, with its worst point on the schematic and on the extraction, 
 the table below. The extracted figures are those of the sign-off run in the CI run of
 `.ci/run` at commit `ab33101`, and the schematic figures come from
 `signoff sim signoff/txdriver.toml BENCH --schematic` at the same commit (the gain's at
-`90a3013`). The Monte Carlo row `gain_mc` is not built yet and stands in
-`signoff/pending`.
+`90a3013`). The Monte Carlo row `gain_mc` is in `doc/montecarlo.md`. Its 40 samples at
+tt, 1.62 V, 27 C give a mean minus three sigma of 9.23 dB on the extraction against
+the 7 dB row, in the sign-off run at commit `4232bbd`.
 
 | row | limit | schematic, worst | extracted, worst | worst point | margin, extracted |
 |---|---|---|---|---|---|
@@ -587,6 +588,7 @@ binning deck there (DR17).
 | fault | what the patch does | entry | result in the sign-off run |
 |---|---|---|---|
 | `weak_switch` | both series switches cut from 20 fingers to 2 (8 um in all instead of 80 um), in the schematic and in `driver/txdriver.params` | `spec:enable_settle` | caught: the final gain is 6.30 dB at ss and 6.01 dB at `ss_rc_high`, so neither run prints a figure |
+| `weak_switch` | the same | `spec:gain_mc` | caught: mean minus three sigma 6.12 dB over the 40 samples (`doc/montecarlo.md`) |
 | `no_hold` | the hold pfet on `out` removed from the schematic and the layout | `spec:vout_drop_cold` (own row) | caught: `out` drops by 1.11 to 1.39 V at all four cold points |
 
 Both patched copies pass LVS, so each fault is caught by its figure and not by a broken
@@ -594,6 +596,6 @@ netlist. The weak switch is caught only after extraction. On the schematic the s
 patch still gives 8.02 and 7.71 dB of final gain and starts up in 54.3 and 69.3 ns,
 which would pass, so the catch rests on the 1.7 dB that the layout loses. The gain row
 also fails under this fault (6.03 dB at `ss_rc_high`, 1.62 V, -40 C), but no entry
-asks for it. The Monte Carlo entry of `weak_switch` comes with the mc bench. The
-results are from the sign-off run at commit `ab33101`, and the weak switch's schematic
+asks for it. The results are from the sign-off runs at commits `ab33101` and `4232bbd`
+(the Monte Carlo entry), and the weak switch's schematic
 and gain figures from `signoff sim` on a copy of the project with the patch applied.
