@@ -6,7 +6,7 @@ PDK variables set, pinned to two cores:
 
     env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=... PDK=sky130A taskset -c 0,1 bash .ci/run
 
-The run below was made on 2026-12-23 at commit `ab33101`, on the development machine
+The run below was made on 2026-12-23 at commit `705965c`, on the development machine
 with the Debian packages already installed. `.ci/run` made its own empty HOME, and
 `PYTHON_EXE` was unset, so the pin check ran under Debian's `python3` (KLayout module
 0.30.8). Each stage's time is the one `.ci/run`
@@ -15,25 +15,29 @@ checks or that we measured for one step alone, on one core.
 
 | stage | what it runs | time |
 |---|---|---|
-| install | `apt-get update` and the Debian packages (make, tcl, mawk, coreutils, patch, klayout) | 3 s |
+| install | `apt-get update` and the Debian packages (make, tcl, tcllib, mawk, coreutils, patch, klayout) | 3 s |
 | tools | checks that Magic, Netgen, ngspice, xschem, KLayout, signoff and the PDK are present | 0 s |
 | prims | `make prims`: every variant of the seven primitives (46 cells), netlist and layout | 7 s |
-| test | `make test`: the driver's layout and xschem netlist, `make loss`, 415 own tests in seventeen scripts, and both sign-off runs | 610 s |
-| total | sum of the stages | 620 s |
+| test | `make test`: the driver's layout and xschem netlist, `make loss`, `make checks`, 469 own tests in twenty scripts, and both sign-off runs | 868 s |
+| total | sum of the stages | 878 s |
 
 | part of the test stage | time |
 |---|---|
 | `make loss` (two `signoff sim` points and 19 decks) | 10 s |
+| `make checks` (two ac points, one compression point, two tone transients and one operating point), under `taskset -c 0,1` | 101 s |
 | `tests/driver_loss.tcl` (50 cases) | 18 s |
 | `tests/driver_tran.tcl` (9 cases, schematic and stand-ins) | 9 s |
 | `tests/driver_step_noise.tcl` (13 cases) | 9 s |
 | `tests/driver_enable.tcl` (30 cases) | 23 s |
 | `tests/driver_leak.tcl` (10 cases, one extracted op point) | 3 s |
-| driver sign-off, spec: every bench at every point of its rows | 298 s |
-| driver sign-off, faults: eight entries, each rebuilt and run again on its row | 130 s |
+| `tests/driver_compare.tcl` (15 cases, stand-ins) | 4 s |
+| `tests/driver_mc.tcl` (17 cases, 53 draws of the two-device deck) | 9 s |
+| `tests/mc_report.tcl` (22 cases) | 0.1 s |
+| driver sign-off, spec: every bench at every point of its rows, and 40 Monte Carlo samples | 395 s |
+| driver sign-off, faults: nine entries, each rebuilt and run again on its row | 162 s |
 
 The driver's benches cost, per point on the rc extraction with KLU and one core (from
-single runs on the development machine at `ab33101`):
+single runs on the development machine):
 
 | bench | points in the sign-off run | time per point | run length |
 |---|---|---|---|
@@ -44,12 +48,14 @@ single runs on the development machine at `ab33101`):
 | enable | 2 | 77 s at ss, 85 s at `ss_rc_high`, 105 MB | 303.6 ns |
 | step | 1 | 38 s, 119 MB | 140 ns |
 | noise | 1 | 3 s | one frequency |
+| mc | 40 samples | about 0.7 s a sample | operating point and one ac point |
 
-The spec therefore costs about 14 core-minutes, nearly all of it in the six compression
+The spec therefore costs about 15 core-minutes, nearly all of it in the six compression
 and two start-up points. The fault entries add the `weak_switch_enable` entry's two
-start-up runs, which stop at a low final gain and take about 26 s each, the `no_hold`
-entry's four operating points, and the `spec:gain` entries' 63 ac points each, with a
-rebuild of the driver per entry. The whole CI run uses about 10 of its 60 minutes, and
-the Monte Carlo's 40 samples and their fault entry (ac points of about 1.5 s) will add
-little. The previous measurement, at commit `385aa1e` before the transient benches,
-took 311 s with 353 own tests.
+start-up runs, which stop at a low final gain and take about 26 s each, the
+`weak_switch_mc` entry's 40 samples, the `no_hold` entry's four operating points, and
+the `spec:gain` entries' 63 ac points each, with a rebuild of the driver per entry. The
+whole CI run uses about 15 of its 60 minutes and of the 40 that we aim for. The previous
+measurement, at commit `ab33101` before the two checks and the Monte Carlo, took 620 s
+with 415 own tests. A run at `2210be3` took 921 s while other simulations ran on the
+same machine outside the two pinned cores' tasks, so its stage times are not kept.
