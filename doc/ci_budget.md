@@ -57,5 +57,5 @@ start-up runs, which stop at a low final gain and take about 26 s each, the
 the `spec:gain` entries' 63 ac points each, with a rebuild of the driver per entry. The
 whole CI run uses about 15 of its 60 minutes and of the 40 that we aim for. The previous
 measurement, at commit `ab33101` before the two checks and the Monte Carlo, took 620 s
-with 415 own tests. A run at `2210be3` took 921 s while other simulations ran on the
-same machine outside the two pinned cores' tasks, so its stage times are not kept.
+with 415 own tests. A run at `2210be3` took 921 s, but other simulations shared its two cores
+then, so its stage times are not kept.
