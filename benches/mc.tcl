@@ -24,7 +24,7 @@ namespace eval draw {
 proc draw::terms {path} {
     set terms [dict create]
     set row 0
-    foreach line [split [process::read_kit $path] \n] {
+    foreach line [split [pool::read_file $path] \n] {
         incr row
         if {[string trim $line] eq "" || [string match {#*} $line]} {
             continue
@@ -173,7 +173,7 @@ proc draw::sample {header netlist folder seed} {
         }
         set kit [lindex $found 1]
         set copy [file join $folder process_$key.spice]
-        pool::write $copy [rewrite [process::read_kit $kit] $key $kit $terms $draws]\n
+        pool::write $copy [rewrite [pool::read_file $kit] $key $kit $terms $draws]\n
         set header [string map [list ".include $kit\n" ".include $copy\n"] $header]
     }
 
@@ -184,7 +184,7 @@ proc draw::sample {header netlist folder seed} {
     }
     pool::write [file join $folder draws.txt] [join $lines \n]\n
 
-    set text [process::read_kit $deck]
+    set text [pool::read_file $deck]
     set body [string range $text [string first \n $text] end]
     return "[string range $text 0 [string first \n $text]]$header.include $netlist\n$body"
 }
@@ -197,7 +197,7 @@ proc draw::main {} {
         }
     }
     set folder $env(SIGNOFF_DIR)
-    set header [process::read_kit $env(SIGNOFF_HEADER)]
+    set header [pool::read_file $env(SIGNOFF_HEADER)]
     pool::write [file join $folder mc.sp] [sample $header $env(SIGNOFF_NETLIST) $folder $env(SIGNOFF_SEED)]
     pool::spiceinit $folder
 

@@ -5,6 +5,8 @@
 # Reads the continuous parameter files of the typical corner and the global
 # model file under $PDK_ROOT/$PDK.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+
 namespace eval process {
     variable files {
         fet    parameters_fet_tt.spice
@@ -21,16 +23,6 @@ proc process::number {text what} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
         error "$what is not a number: '$text'"
     }
-    return $text
-}
-
-proc process::read_kit {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -124,7 +116,7 @@ proc process::terms {folder} {
     set lines {}
     foreach {key name} $files {
         set path [file join $folder $name]
-        set text [read_kit $path]
+        set text [pool::read_file $path]
         if {$key eq "global"} {
             set terms [global_terms $text $path]
         } else {

@@ -18,39 +18,6 @@ namespace eval check {
     variable fourier_periods 20
 }
 
-proc check::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
-
-proc check::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
-}
-
-# The one value printed as "NAME = number" in a log
-proc check::printed {log name what} {
-    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $log]
-    if {[llength $lines] == 0} {
-        error "$what prints no $name"
-    }
-    if {[llength $lines] > 1} {
-        error "$what prints $name [llength $lines] times"
-    }
-    regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" [lindex $lines 0] -> text
-    return [number $text "$name in $what"]
-}
-
 # Fourier sums
 
 # Amplitude of the fundamental of samples that span whole periods of POINTS
@@ -119,7 +86,7 @@ proc check::fft_deck {run_sp} {
 
 # Columns time, in and out of a waveform file, as three lists
 proc check::waveform {path} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [pool::read_file $path]] \n]
     set header [lindex $lines 0]
     if {[llength $header] != 3 || [string match {*in*} [lindex $header 1]] == 0
             || [string match {*out*} [lindex $header 2]] == 0} {
@@ -135,9 +102,9 @@ proc check::waveform {path} {
             error "$path line $row holds [llength $line] columns, not 3"
         }
         lassign $line time in out
-        lappend times [number $time "time on line $row of $path"]
-        lappend ins [number $in "in on line $row of $path"]
-        lappend outs [number $out "out on line $row of $path"]
+        lappend times [pool::number $time "time on line $row of $path"]
+        lappend ins [pool::number $in "in on line $row of $path"]
+        lappend outs [pool::number $out "out on line $row of $path"]
     }
     return [list $times $ins $outs]
 }
@@ -183,9 +150,9 @@ proc check::gains_agree {ac tone} {
 }
 
 proc check::fft {run folder} {
-    set run_sp [read_file [file join $run run.sp]]
-    set log [read_file [file join $run run.log]]
-    set ac [printed $log gain_db "$run/run.log"]
+    set run_sp [pool::read_file [file join $run run.sp]]
+    set log [pool::read_file [file join $run run.log]]
+    set ac [pool::printed $log gain_db "$run/run.log"]
     if {![file isfile [file join $run cells.spice]]} {
         error "no file [file join $run cells.spice]"
     }
@@ -214,8 +181,8 @@ proc check::staircase {log what} {
         if {$index ne $expected} {
             error "$what gives staircase step '$index' where $expected was due"
         }
-        set in [number $in "step $index input in $what"]
-        set out [number $out "step $index output in $what"]
+        set in [pool::number $in "step $index input in $what"]
+        set out [pool::number $out "step $index output in $what"]
         if {!($in > 0 && $out > 0)} {
             error "$what step $index has amplitudes $in and $out"
         }
@@ -243,9 +210,9 @@ proc check::levels_deck {run_sp} {
 # A tanh stage saturates at A on either side of its level, so A is the
 # distance from out to the nearer rail, vdd above and sn below
 proc check::headroom {log what} {
-    set supply [printed $log supply $what]
-    set level [printed $log level $what]
-    set node [printed $log node $what]
+    set supply [pool::printed $log supply $what]
+    set level [pool::printed $log level $what]
+    set node [pool::printed $log node $what]
     set limit [expr {min($supply - $level, $level - $node)}]
     if {!($limit > 0)} {
         error "out at $level V has no headroom between $node and $supply V"
@@ -296,12 +263,12 @@ proc check::swings_agree {bench model} {
 }
 
 proc check::tanh {run folder} {
-    set log [read_file [file join $run run.log]]
+    set log [pool::read_file [file join $run run.log]]
     set what "$run/run.log"
-    set bench [printed $log swing_vpp $what]
+    set bench [pool::printed $log swing_vpp $what]
     set steps [staircase $log $what]
 
-    set run_sp [read_file [file join $run run.sp]]
+    set run_sp [pool::read_file [file join $run run.sp]]
     if {![file isfile [file join $run cells.spice]]} {
         error "no file [file join $run cells.spice]"
     }

@@ -49,16 +49,6 @@ proc loss::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-proc loss::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # The net that a node of the extraction belongs to: gn__label0xt6 is a piece
 # of gn, and net_38_6_28_195__a_7720_5639t0 a node inside a resistor
 proc loss::net {node} {
@@ -273,7 +263,7 @@ print gain_db
 
 # The gain that signoff printed in a run folder
 proc loss::signoff_gain {run} {
-    set values [pool::values [read_file [file join $run run.log]]]
+    set values [pool::values [pool::read_file [file join $run run.log]]]
     if {![dict exists $values gain_db]} {
         error "$run/run.log holds no gain_db"
     }
@@ -303,11 +293,11 @@ proc loss::main {extracted schematic folder} {
     variable root
     variable layout_copies
     variable study_copies
-    set cells [read_file [file join $extracted cells.spice]]
-    set run_sp [read_file [file join $extracted run.sp]]
-    set schematic_cells [read_file [file join $schematic cells.spice]]
-    set schematic_sp [read_file [file join $schematic run.sp]]
-    set candidates [read_file [file join $root sizing candidates.spice]]
+    set cells [pool::read_file [file join $extracted cells.spice]]
+    set run_sp [pool::read_file [file join $extracted run.sp]]
+    set schematic_cells [pool::read_file [file join $schematic cells.spice]]
+    set schematic_sp [pool::read_file [file join $schematic run.sp]]
+    set candidates [pool::read_file [file join $root sizing candidates.spice]]
     set fingers [schematic_fingers $schematic_cells]
     set instance [pick_instance]
     if {$run_sp ne $schematic_sp} {

@@ -11,18 +11,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing pool.tcl]
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {runs out} {
-    set deck [read_text [file join $::root benches mc.sp]]
+    set deck [pool::read_file [file join $::root benches mc.sp]]
     set split [string first \n $deck]
     set title [string range $deck 0 $split]
     set body [string range $deck $split end]
@@ -30,7 +20,7 @@ proc main {runs out} {
     set jobs {}
     foreach sample [lsort [glob -nocomplain -type d -directory $runs *_sample_*]] {
         set name [file tail $sample]
-        set header [read_text [file join $sample header.spice]]
+        set header [pool::read_file [file join $sample header.spice]]
         set cells [file normalize [file join $sample cells.spice]]
         lappend jobs [list $name [file join $out runs $name] "$title$header.include $cells\n$body"]
     }

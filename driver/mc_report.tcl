@@ -10,45 +10,13 @@ if {[catch {package require math::statistics}]} {
     exit 1
 }
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+
 namespace eval mc {
     variable figures {gain_db idd_ma}
 }
 
 # Reading the samples
-
-proc mc::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        error "$path is empty"
-    }
-    return $text
-}
-
-# A plain decimal number, which nan, inf and hex are not
-proc mc::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what is not a number: '$text'"
-    }
-    return [expr {double($text)}]
-}
-
-# The one value printed as "NAME = number" in a log
-proc mc::printed {log name what} {
-    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $log]
-    if {[llength $lines] == 0} {
-        error "$what prints no $name"
-    }
-    if {[llength $lines] > 1} {
-        error "$what prints $name [llength $lines] times"
-    }
-    regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" [lindex $lines 0] -> text
-    return [number $text "$name in $what"]
-}
 
 # Every sample under FOLDER as a dict of seed, folder and figures, by seed
 proc mc::samples {folder} {
@@ -80,10 +48,10 @@ proc mc::samples {folder} {
         }
         dict set seen $seed $name
 
-        set log [read_file [file join $entry command.log]]
+        set log [pool::read_file [file join $entry command.log]]
         set sample [dict create seed $seed folder $name]
         foreach figure $figures {
-            dict set sample $figure [printed $log $figure "$name/command.log"]
+            dict set sample $figure [pool::printed $log $figure "$name/command.log"]
         }
         lappend samples $sample
     }

@@ -162,6 +162,42 @@ proc pool::values {log} {
     return $values
 }
 
+# Reading logs
+
+proc pool::read_file {path} {
+    if {![file isfile $path]} {
+        error "no file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path is empty"
+    }
+    return $text
+}
+
+# A plain decimal number, which nan, inf and hex are not
+proc pool::number {text what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        error "$what is not a number: '$text'"
+    }
+    return [expr {double($text)}]
+}
+
+# The one value printed as "NAME = number" in a log
+proc pool::printed {log name what} {
+    set lines [regexp -all -inline -line "^\\s*$name\\s*=.*\$" $log]
+    if {[llength $lines] == 0} {
+        error "$what prints no $name"
+    }
+    if {[llength $lines] > 1} {
+        error "$what prints $name [llength $lines] times"
+    }
+    regexp "^\\s*$name\\s*=\\s*(.*?)\\s*\$" [lindex $lines 0] -> text
+    return [number $text "$name in $what"]
+}
+
 proc pool::require {results} {
     set report {}
     dict for {name result} $results {

@@ -90,7 +90,7 @@ proc verdict {result} {
 
 case fft_divider_by_hand {
     set run [divider_run]
-    set ac [check::printed [read_text [file join $run run.log]] gain_db ac]
+    set ac [pool::printed [read_text [file join $run run.log]] gain_db ac]
     expect {abs($ac - $::divider_db) < 0.01} "ac gain $ac dB, by hand $::divider_db dB"
     set result [check::fft $run [file join $::folder divider-tone]]
     expect {[verdict $result] eq "pass"} "divider: $result"
@@ -196,6 +196,15 @@ proc tanh_by_hand {limit gain small_in} {
     return [expr {2 * $limit * $drive * [check::tanh_ratio $drive]}]
 }
 
+# A tanh stage is 1 dB down at a drive of 0.71270, where its fundamental is
+# 0.89125 of the linear one (a Fourier sum of 4096 points, made apart from
+# this script)
+case tanh_ratio_known_point {
+    set ratio [check::tanh_ratio 0.71270]
+    expect {abs($ratio - 0.89125) < 2e-5} "tanh ratio $ratio at 0.71270"
+    fails {check::tanh_ratio 0} {positive}
+}
+
 case tanh_stage_by_hand {
     set run [tanh_run]
     set result [check::tanh $run [file join $::folder tanh-levels]]
@@ -207,7 +216,7 @@ case tanh_stage_by_hand {
     lassign [check::tanh_model $steps $::limit] gain model
     set hand [tanh_by_hand $::limit $::tanh_gain $small_in]
     expect {abs($model - $hand) < 0.005 * $hand} "model swing $model Vpp, by hand $hand Vpp"
-    set bench [check::printed [read_text [file join $run run.log]] swing_vpp bench]
+    set bench [pool::printed [read_text [file join $run run.log]] swing_vpp bench]
     expect {abs($bench / $model - 1) < 0.01} "bench swing $bench Vpp, model $model Vpp"
 }
 

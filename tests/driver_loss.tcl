@@ -34,7 +34,7 @@ proc runs {name {extracted_offset 0} {schematic_offset 0}} {
 
 # One regsub on a file, which must match once
 proc edit {path pattern replacement} {
-    set text [loss::read_file $path]
+    set text [pool::read_file $path]
     expect {[regsub -line $pattern $text $replacement text] == 1} "'$pattern' is not in $path once"
     pool::write $path $text
 }
@@ -168,7 +168,7 @@ proc changes_of {answers keys} {
 }
 
 proc strip_cells {} {
-    return [loss::read_file tests/cases/loss_strip.spice]
+    return [pool::read_file tests/cases/loss_strip.spice]
 }
 
 # The hand-written extraction, stripped of the kinds given, must differ from
@@ -345,7 +345,7 @@ set candidate_answers {
 }
 
 proc candidate_text {} {
-    return [loss::read_file tests/cases/loss_candidates.spice]
+    return [pool::read_file tests/cases/loss_candidates.spice]
 }
 
 proc candidates_give {parts} {
@@ -413,7 +413,7 @@ case candidates_part_in_half {
 }
 
 case candidates_of_the_study {
-    set text [loss::read_file sizing/candidates.spice]
+    set text [pool::read_file sizing/candidates.spice]
     foreach part {gate contact wiring heads junction drawn} {
         set copy [loss::candidates $text $part {pfet 20 reference 2}]
         expect {$copy ne $text} "removing $part leaves sizing/candidates.spice as it is"
@@ -423,7 +423,7 @@ case candidates_of_the_study {
 # Schematic fingers
 
 proc schematic_cells {} {
-    return [loss::read_file tests/cases/loss_schematic.spice]
+    return [pool::read_file tests/cases/loss_schematic.spice]
 }
 
 case fingers_of_the_schematic {
@@ -448,7 +448,7 @@ case fingers_device_missing {
 
 proc signoff_deck {} {
     made
-    return [loss::read_file build/loss/extracted/run.sp]
+    return [pool::read_file build/loss/extracted/run.sp]
 }
 
 case deck_of_a_copy {
@@ -584,8 +584,8 @@ case main_hands_every_copy_to_pool {
     foreach {name source} [list layout-extracted [file join $runs extracted cells.spice] \
                                schematic [file join $runs schematic cells.spice] \
                                study-pick sizing/candidates.spice] {
-        set copy [loss::read_file [file join $cells $name.spice]]
-        expect {[string trimright $copy] eq [string trimright [loss::read_file $source]]} "$name.spice differs from $source"
+        set copy [pool::read_file [file join $cells $name.spice]]
+        expect {[string trimright $copy] eq [string trimright [pool::read_file $source]]} "$name.spice differs from $source"
     }
 }
 

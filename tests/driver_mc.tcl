@@ -293,7 +293,8 @@ case generator_refuses_bad_kit {
         regsub -line {^\*\s+vary sw_vth0_sky130_fd_pr__nfet_01v8_mc .*$} $text {} text
         set text
     }]} {sw_vth0_sky130_fd_pr__nfet_01v8_mc sigma}
-    fails {process::terms [kit_copy empty parameters_fet_tt.spice {string cat ""}]} {{no Monte Carlo term}}
+    fails {process::terms [kit_copy empty parameters_fet_tt.spice {string cat ""}]} {empty}
+    fails {process::terms [kit_copy no_terms parameters_fet_tt.spice {string cat "* no terms\n"}]} {{no Monte Carlo term}}
 }
 
 run_cases $misses

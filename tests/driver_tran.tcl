@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] harness.tcl]
 source sizing/corners.tcl
+source driver/checks.tcl
 
 set misses {}
 
@@ -43,28 +44,17 @@ proc top_amplitude {} {
     return [expr {[deck_parameter first_amplitude] * 10 ** (([deck_parameter steps] - 2) * [deck_parameter step_db] / 20.0)}]
 }
 
-# Fundamental of tanh(u sin) over u sin, by a Fourier sum
-proc tanh_ratio {u} {
-    set points 4096
-    set sum 0.0
-    for {set i 0} {$i < $points} {incr i} {
-        set phase [expr {2 * acos(-1) * $i / $points}]
-        set sum [expr {$sum + tanh($u * sin($phase)) * sin($phase)}]
-    }
-    return [expr {2 * $sum / $points / $u}]
-}
-
 # The 1 dB point of A tanh(g v / A) against the gain at the small step:
 # returns the input amplitude at the pin and the output swing
 proc tanh_answer {limit gain} {
     set small_u [expr {$gain * [deck_parameter small_amplitude] * $::divider / $limit}]
-    set small [tanh_ratio $small_u]
+    set small [check::tanh_ratio $small_u]
     set target [expr {$small * 10 ** (-1 / 20.0)}]
     set low $small_u
     set high 10.0
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {[tanh_ratio $middle] > $target} {
+        if {[check::tanh_ratio $middle] > $target} {
             set low $middle
         } else {
             set high $middle
@@ -79,8 +69,8 @@ proc tanh_stage {limit gain} {
 }
 
 proc compression_at_top {limit gain} {
-    set small [tanh_ratio [expr {$gain * [deck_parameter small_amplitude] * $::divider / $limit}]]
-    set top [tanh_ratio [expr {$gain * [top_amplitude] * $::divider / $limit}]]
+    set small [check::tanh_ratio [expr {$gain * [deck_parameter small_amplitude] * $::divider / $limit}]]
+    set top [check::tanh_ratio [expr {$gain * [top_amplitude] * $::divider / $limit}]]
     return [expr {20 * log10($small / $top)}]
 }
 

@@ -83,7 +83,7 @@ case worst_seed_in_report_and_printout {
     set path [runs worst $logs]
     set summary [mc::write_outputs $path [file join $::folder worst_out]]
     expect {[dict get $summary worst_seed] == 17} "worst seed [dict get $summary worst_seed], not 17"
-    set report [mc::read_file [file join $::folder worst_out report.md]]
+    set report [pool::read_file [file join $::folder worst_out report.md]]
     expect {[string first "| least gain | 9.650 dB (seed 17, tt_vdd_1.62_sample_17) |" $report] >= 0} "report: $report"
     set printed [mc::printout $summary]
     expect {[printed $printed worst_seed] == 17} "printout: $printed"
@@ -111,9 +111,9 @@ case histogram_data_file {
     set out [file join $::folder data_out]
     mc::write_outputs [runs data [five]] $out
     set expected "# low_db high_db samples\n9.8000 10.1667 1\n10.1667 10.5333 2\n10.5333 10.9000 2\n"
-    set text [mc::read_file [file join $out histogram.dat]]
+    set text [pool::read_file [file join $out histogram.dat]]
     expect {$text eq $expected} "histogram.dat is: $text"
-    set script [mc::read_file [file join $out histogram.gp]]
+    set script [pool::read_file [file join $out histogram.gp]]
     foreach line {{set output "histogram.png"} {plot "histogram.dat" using (($1 + $2) / 2):3:($2 - $1) with boxes notitle}} {
         expect {[string first $line $script] >= 0} "histogram.gp lacks '$line'"
     }
