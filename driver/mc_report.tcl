@@ -151,12 +151,6 @@ proc mc::histogram {values} {
 
 # Outputs
 
-proc mc::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 proc mc::histogram_text {rows} {
     set lines [list "# low_db high_db samples"]
     foreach row $rows {
@@ -234,9 +228,9 @@ proc mc::write_outputs {folder out} {
     foreach name {report.md histogram.dat histogram.gp histogram.png} {
         file delete [file join $out $name]
     }
-    write [file join $out histogram.dat] [histogram_text $rows]
-    write [file join $out histogram.gp] [plot_text $summary $rows $point]
-    write [file join $out report.md] [report_text $summary $folder $point]
+    pool::write [file join $out histogram.dat] [histogram_text $rows]
+    pool::write [file join $out histogram.gp] [plot_text $summary $rows $point]
+    pool::write [file join $out report.md] [report_text $summary $folder $point]
     return $summary
 }
 

@@ -48,11 +48,7 @@ proc against_switch {idd finger fingers} {
 # A deck of kit devices at a corner, with .param lines, edited as bench_at
 # edits a bench; returns ngspice's output
 proc kit_run {deck corner temp vdd parameters {edits {}}} {
-    if {[info commands ::corners::header] eq ""} {
-        source sizing/corners.tcl
-    }
-    set header [corners::header $corner $temp $vdd]
-    set header [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+    set header [kit_header $corner $temp $vdd]
     set channel [open $deck]
     set text [read $channel]
     close $channel

@@ -19,7 +19,7 @@ proc runs {name logs} {
     file mkdir $path
     foreach {sample text} $logs {
         file mkdir [file join $path $sample]
-        mc::write [file join $path $sample command.log] $text
+        pool::write [file join $path $sample command.log] $text
     }
     return $path
 }
@@ -183,7 +183,7 @@ case two_points {
 
 case stray_entry {
     set path [runs stray [five]]
-    mc::write [file join $path notes.txt] "left here\n"
+    pool::write [file join $path notes.txt] "left here\n"
     fails {mc::samples $path} {notes.txt "not a sample folder"}
 }
 
