@@ -61,4 +61,6 @@ with 415 own tests. A run at `2210be3` took 921 s, but other simulations shared 
 then, so its stage times are not kept. The last run, at `be9a619`, changed only how files
 are read and took 1169 s (prims 9 s, test 1157 s, of which the driver's spec 566 s and
 its faults 208 s) on an otherwise idle machine. Every stage was slower by about the same
-third, so runs here differ by that much, and the budget keeps room for it.
+third, so runs here differ by that much, and the budget keeps room for it. The run at
+`04c82fd`, after two small mends of the same kind, took 986 s (prims 10 s, test 973 s,
+spec 436 s, faults 156 s) with 470 own tests.
