@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing loss checks mc300 test clean
+.PHONY: all prims driver pictures signoff sizing loss checks mc300 cace_ci datasheet test clean
 
 all: prims driver signoff
 
@@ -94,7 +94,45 @@ mc300: prims driver
 	tclsh driver/mc_mismatch.tcl $(MC_RUNS) build/mc300/mismatch
 	tclsh driver/mc_report.tcl build/mc300/mismatch/mc build/mc300/mismatch
 
-test: prims driver loss checks
+# CACE 2.13 in a virtual environment of its own. CACE_PYTHON names the
+# interpreter, which needs venv and tkinter (Debian: python3-venv, python3-tk).
+CACE_PYTHON ?= python3
+CACE_VENV = build/cace/venv
+CACE = $(CACE_VENV)/bin/cace
+
+$(CACE):
+	rm -rf $(CACE_VENV)
+	$(CACE_PYTHON) -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --disable-pip-version-check cace==2.13.0
+	test "$$($(CACE) --version)" = "cace 2.13.0"
+
+CACE_CORNERS = build/cace/corners/tt.spice
+
+$(CACE_CORNERS): signoff/txdriver.limits.toml cace/corners.tcl sizing/corners.tcl
+	rm -rf build/cace/corners
+	tclsh cace/corners.tcl signoff/txdriver.limits.toml build/cace/corners
+
+# CI's one CACE run: the supply current at tt on the schematic
+cace_ci: driver $(CACE) $(CACE_CORNERS)
+	bash cace/run.sh $(CACE) schematic build/cace/ci --parameter supply_current
+
+# The whole datasheet on the schematic and on CACE's own rc extraction, with
+# signoff's figures beside the layout's; outside CI, after make signoff
+SIGNOFF_VALUES = build/signoff/txdriver/spec/values.csv
+
+datasheet: prims driver $(CACE) $(CACE_CORNERS)
+	test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first"; exit 1; }
+	rm -rf build/datasheet
+	bash cace/run.sh $(CACE) schematic build/cace/schematic
+	cp build/cace/schematic/RUN_*/summary.md build/cace/summary_schematic.md
+	bash cace/run.sh $(CACE) rcx build/cace/rcx
+	cp build/cace/rcx/RUN_*/summary.md build/cace/summary_rcx.md
+	cp build/cace/summary_schematic.md build/cace/summary_rcx.md build/datasheet/
+	tclsh cace/report.tcl cace/txdriver.yaml build/cace/schematic/RUN_* build/cace/rcx/RUN_* $(SIGNOFF_VALUES) build/datasheet/columns.md
+
+test: prims driver loss checks cace_ci
+	tclsh tests/datasheet.tcl
+	tclsh tests/cace.tcl
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl

@@ -7,11 +7,6 @@ Rsource source in 50
 Cload out 0 0.25p
 Xdut in out en vdd 0 txdriver
 
-.control
-op
-let idd_off_ua = -i(Vdd) * 1e6
-let vout_drop_v = v(vdd) - v(out)
-print idd_off_ua vout_drop_v
-.endc
+.include benches/control/leak.sp
 
 .end

@@ -7,13 +7,6 @@ Rsource source in 50
 Cload out 0 0.25p
 Xdut in out en vdd 0 txdriver
 
-.control
-op
-let idd_ma = -i(Vdd) * 1000
-print idd_ma
-ac lin 1 1.4g 1.4g
-let gain_db = db(v(out) / v(in))
-print gain_db
-.endc
+.include benches/control/mc.sp
 
 .end

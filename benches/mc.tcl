@@ -153,11 +153,10 @@ proc draw::rewrite {text key path terms draws} {
     return [join $lines \n]
 }
 
-# The sample's deck: the header with the copies in place of the kit's files,
-# the netlist, and the mc deck after its title line
-proc draw::sample {header netlist folder seed} {
+# The header with the copies in place of the kit's files, written into the
+# folder with the sample's draws
+proc draw::process {header folder seed} {
     variable list
-    variable deck
     set terms [terms $list]
     set draws [draws $terms $seed]
     set patterns {
@@ -183,8 +182,16 @@ proc draw::sample {header netlist folder seed} {
         lappend lines [format "%s %.6f %.10g" $name $z [value $kind $sigma $nominal $z]]
     }
     pool::write [file join $folder draws.txt] [join $lines \n]\n
+    return $header
+}
 
-    set text [pool::read_file $deck]
+# The sample's deck: the drawn header, the netlist, and the mc deck after its
+# title line, with its control file read in because ngspice runs in the
+# sample's folder
+proc draw::sample {header netlist folder seed} {
+    variable deck
+    set header [process $header $folder $seed]
+    set text [pool::deck $deck]
     set body [string range $text [string first \n $text] end]
     return "[string range $text 0 [string first \n $text]]$header.include $netlist\n$body"
 }

@@ -7,13 +7,6 @@ Rsource source in 50
 Cload out 0 0.25p
 Xdut in out en vdd 0 txdriver
 
-.control
-* ngspice-45 has no noise analysis under KLU, which the run's options select
-option sparse
-noise v(out) Vsource lin 1 1.4g 1.4g
-setplot noise1
-let vn_out_nv = onoise_spectrum * 1e9
-print vn_out_nv
-.endc
+.include benches/control/noise.sp
 
 .end

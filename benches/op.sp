@@ -7,10 +7,6 @@ Rsource source in 50
 Cload out 0 0.25p
 Xdut in out en vdd 0 txdriver
 
-.control
-op
-let idd_ma = -i(Vdd) * 1000
-print idd_ma
-.endc
+.include benches/control/op.sp
 
 .end

@@ -108,8 +108,19 @@ review and adds its findings here as new rows.
        datasheet written from an older plan could keep five corners and still fail
        nothing.
      - A test compares every datasheet row with the locked limits.
-     - open: test cases just past each kind of difference, and a garbled datasheet
-       (Benches, CACE and the runner)
+     - Covered by ``tests/datasheet.tcl``, run by ``make test``. The check
+       ``cace/datasheet.tcl`` reads ``cace/txdriver.yaml`` with tcllib's ``yaml``
+       and the limits with ``cace/limits.tcl``, and compares every row's name,
+       figure, bound, unit, corners, temperatures, supplies, samples and
+       statistic. Edited copies fail on a bound moved by one double up or down
+       (gain and off current), a corner left out of gain or added to the supply
+       current, a temperature left out or added, a supply left out, a unit
+       changed, a row missing or added on either side, 39 samples for 40, the
+       statistic's script removed, a stretch row given a bound and a renamed
+       figure. A garbled file (``tests/cases/datasheet_garbled.yaml``) and a
+       missing one stop the check with exit 2. tcllib keeps the last of two
+       equal keys, so a doubled key whose last copy is right passes, as it
+       would in CACE.
    * - DR7
      - medium
      - The sizing study and the runner model five corners while the lock holds
@@ -281,8 +292,13 @@ review and adds its findings here as new rows.
        folders holds the pool's ``.spiceinit``. The two independent checks
        (``driver/checks.tcl``) run their decks through the same pool, and
        ``checks_bin_per_finger`` in ``tests/driver_compare.tcl`` runs the binning
-       deck there and finds the same bin and ratio. CACE and the runner are not
-       built yet and must get the same case when they are.
+       deck there and finds the same bin and ratio. CACE's ngspice runs read
+       ``cace/spiceinit``, which the datasheet names for every ngspice
+       parameter and CACE copies as ``.spiceinit`` into each run folder.
+       ``tests/cace.tcl`` runs the binning deck in a copy of that folder from
+       CI's CACE run, with an empty HOME, and finds the same bin. The same
+       folder with the ``hsa`` line removed fails. The runner is not built yet
+       and must get the same case when it is.
    * - DR18
      - high
      - A process draw written as a file of ``.param`` lines acts as mismatch,

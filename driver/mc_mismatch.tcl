@@ -12,7 +12,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root sizing pool.tcl]
 
 proc main {runs out} {
-    set deck [pool::read_file [file join $::root benches mc.sp]]
+    set deck [pool::deck [file join $::root benches mc.sp]]
     set split [string first \n $deck]
     set title [string range $deck 0 $split]
     set body [string range $deck $split end]

@@ -7,6 +7,7 @@ namespace eval pool {
     variable total 0
     variable announce 0
     variable wake 0
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc pool::cores {} {
@@ -175,6 +176,29 @@ proc pool::read_file {path} {
         error "$path is empty"
     }
     return $text
+}
+
+# A deck's text with each .include of a file under benches/ replaced by that
+# file's text, as signoff inlines it. A run folder elsewhere cannot resolve
+# such a root-relative path, so every path that runs a bench deck of its own
+# reads it here. Other includes are kept as they are.
+proc pool::deck {path {parents {}}} {
+    variable root
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+["']?(benches/[^"'\s]+)["']?\s*$} $line -> name]} {
+            set file [file normalize [file join $root $name]]
+            if {![file isfile $file]} {
+                error "$path includes $name, which does not exist"
+            }
+            if {$file in $parents || $file eq [file normalize $path]} {
+                error "$path includes $name in a loop"
+            }
+            set line [string trimright [deck $file [list {*}$parents [file normalize $path]]] \n]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
 
 # A plain decimal number, which nan, inf and hex are not

@@ -26,7 +26,7 @@ proc read_text {path} {
 # A run folder laid out as signoff leaves one: run.sp with the kit's header
 # and `.include cells.spice`, the cells, and ngspice's log of that deck
 proc fake_run {name bench cells} {
-    set body [read_text $bench]
+    set body [pool::deck $bench]
     set body [string range $body [string first \n $body] end]
     set header [kit_header $::typical 27 1.8]
     set run [file join $::folder $name]

@@ -20,9 +20,7 @@ proc stand_in {output} {
 }
 
 proc tran_on {output {edits {}}} {
-    set channel [open benches/tran.sp]
-    set text [read $channel]
-    close $channel
+    set text [pool::deck benches/tran.sp]
     file mkdir build/tests/driver_tran
     set path build/tests/driver_tran/tran.sp
     set channel [open $path w]
@@ -33,9 +31,7 @@ proc tran_on {output {edits {}}} {
 
 # The bench's staircase, read from its parameters
 proc deck_parameter {name} {
-    set channel [open benches/tran.sp]
-    set text [read $channel]
-    close $channel
+    set text [pool::deck benches/tran.sp]
     expect {[regexp -line "^\\.param $name = (\\S+)$" $text -> value]} "benches/tran.sp sets no $name"
     return $value
 }

@@ -75,9 +75,7 @@ proc refused {file variant words {settings {}}} {
 # Run a bench deck with the stand-in or cells, parameters and extra control
 # lines given, in a folder of the calling script's own
 proc bench_on {deck stand_in parameters {control {}}} {
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
+    set text [pool::deck $deck]
     set end [string last "\n.end" $text]
     expect {$end >= 0} "$deck has no .end line"
     set script [file rootname [file tail $::argv0]]
@@ -118,14 +116,12 @@ proc kit_header {corner temp vdd} {
 # Run a bench deck on a netlist of the driver (the schematic's by default) at
 # a kit corner, under the configuration's options as signoff writes them.
 # CORNER is a dict of process, res and cap (typical, high or low); EDITS are
-# pairs of text to replace in the deck. Returns ngspice's output.
+# pairs of text to replace in the deck, its control file read in. Returns
+# ngspice's output.
 proc bench_at {deck corner temp vdd {cells build/driver/txdriver.spice} {edits {}}} {
     expect {[file isfile $cells]} "no netlist $cells"
     set header [kit_header $corner $temp $vdd]
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
-    set text [edited $text $edits]
+    set text [edited [pool::deck $deck] $edits]
     set script [file rootname [file tail $::argv0]]
     set folder [file join build tests $script [file rootname [file tail $deck]]]
     file mkdir $folder

@@ -225,6 +225,89 @@ case pool_values {
     expect {$values eq {gain_db 1.234560e+01 idd -3.5e-03 ratio 0.5}} "values: $values"
 }
 
+# Decks with included control files
+
+# Run a script with pool::deck resolving benches/ under another root
+proc with_root {folder script} {
+    set saved $pool::root
+    set pool::root [file normalize $folder]
+    set status [catch {uplevel 1 $script} result options]
+    set pool::root $saved
+    return -options $options $result
+}
+
+case pool_deck_expands_a_bench_include {
+    set folder [scratch sizing_pool_deck]
+    file mkdir [file join $folder benches control]
+    set control ".control\nop\nlet ratio = v(b)\nprint ratio\n.endc\n"
+    write [file join $folder benches control divider.sp] "* divider measurement\n$control"
+    write [file join $folder deck.sp] "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.include benches/control/divider.sp\n.end\n"
+    set deck [with_root $folder {pool::deck [file join $folder deck.sp]}]
+    expect {$deck eq "divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n* divider measurement\n$control.end\n"} "deck: $deck"
+
+    # the expanded deck runs in a folder where the include would not resolve
+    set results [pool::require [pool::run [list [list divider [file join $folder run] $deck]] 1]]
+    set ratio [dict get [pool::values [dict get $results divider log]] ratio]
+    expect {abs($ratio - 0.5) < 1e-6} "ratio $ratio"
+}
+
+case pool_deck_expands_the_driver_benches {
+    foreach bench {op ac tran leak enable step noise mc} {
+        set deck [pool::deck benches/$bench.sp]
+        set control [string trimright [pool::read_file benches/control/$bench.sp] \n]
+        expect {[string first $control $deck] > 0} "benches/$bench.sp does not hold its control file"
+        expect {![regexp -line {^\.include benches/} $deck]} "benches/$bench.sp keeps an include: $deck"
+        expect {[regexp -all -line {^\.control$} $deck] == 1} "benches/$bench.sp has not one control block"
+    }
+}
+
+case pool_deck_nested_include {
+    set folder [scratch sizing_pool_nested]
+    file mkdir [file join $folder benches]
+    write [file join $folder benches outer.sp] "* outer\n.inc \"benches/inner.sp\"\n"
+    write [file join $folder benches inner.sp] "* inner\n"
+    write [file join $folder deck.sp] "nested\n.include benches/outer.sp\n.end\n"
+    set deck [with_root $folder {pool::deck [file join $folder deck.sp]}]
+    expect {$deck eq "nested\n* outer\n* inner\n.end\n"} "deck: $deck"
+}
+
+case pool_deck_missing_include {
+    set folder [scratch sizing_pool_missing]
+    set path [file join $folder deck.sp]
+    write $path "missing\nV1 a 0 1\n.include benches/control/absent.sp\n.end\n"
+    fails {with_root $folder {pool::deck $path}} [list $path benches/control/absent.sp "does not exist"]
+}
+
+case pool_deck_include_loop {
+    set folder [scratch sizing_pool_loop]
+    file mkdir [file join $folder benches]
+    write [file join $folder benches self.sp] "* self\n.include benches/self.sp\n"
+    write [file join $folder deck.sp] "loop\n.include benches/self.sp\n.end\n"
+    fails {with_root $folder {pool::deck [file join $folder deck.sp]}} {benches/self.sp loop}
+}
+
+case pool_deck_keeps_other_includes {
+    set folder [scratch sizing_pool_other]
+    file mkdir [file join $folder benches]
+    write [file join $folder benches models.sp] "* would be read in\n"
+    set text [join {
+        "other"
+        ".include cells.spice"
+        ".include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice"
+        ".include ../benches/models.sp"
+        ".include mybenches/models.sp"
+        "* .include benches/models.sp"
+        ".end"
+    } \n]\n
+    write [file join $folder deck.sp] $text
+    set deck [with_root $folder {pool::deck [file join $folder deck.sp]}]
+    expect {$deck eq $text} "deck: $deck"
+}
+
+case pool_deck_missing_deck {
+    fails {pool::deck [file join build tests sizing_pool_absent.sp]} {sizing_pool_absent.sp {no file}}
+}
+
 # Binning of multi-finger fets
 
 case binning_pool {

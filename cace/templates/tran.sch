@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {driver 1 dB compression: a 1.4 GHz tone stepped up in 1 dB steps in one transient, 50 ohm source, 0.25 pF load} -240 -220 0 0 0.4 0.4 {}
+C {txdriver.sym} 400 0 0 0 {name=Xdut}
+C {devices/lab_pin.sym} 290 -20 0 0 {name=l1 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 510 -20 0 1 {name=l2 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 290 20 0 0 {name=l3 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 400 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 80 0 0 {name=l5 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -200 0 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -200 30 0 0 {name=l7 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -100 0 0 0 {name=Ven value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=l8 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} -100 30 0 0 {name=l9 sig_type=std_logic lab=0}
+C {devices/asrc.sym} 0 0 0 0 {name=Bsource function="V = sin(2 * pi * \{frequency\} * time) * (time < \{(settle + fourier) / frequency\} ? \{small_amplitude\} : \{first_amplitude\} * pow(10, (floor(time * \{frequency / (settle + fourier)\}) - 1) * \{step_db / 20\}))"}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l10 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/res.sym} 100 0 0 0 {name=Rsource value=50 footprint=1206 device=resistor m=1}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=l12 sig_type=std_logic lab=source}
+C {devices/lab_pin.sym} 100 30 0 0 {name=l13 sig_type=std_logic lab=in}
+C {devices/capa.sym} 600 0 0 0 {name=Cload value=0.25p footprint=1206 device="ceramic capacitor" m=1}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l14 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l15 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} -240 140 0 0 {name=measure only_toplevel=false value="
+.include CACE\{root\}/build/cace/corners/CACE\{corner\}.spice
+.option seed=1 klu
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.include CACE\{DUT_path\}
+.include CACE\{root\}/benches/control/tran.sp
+
+* for CACE: swing and input level in V, small-signal gain in dB
+.control
+echo \\"$&swing_vpp $&small_gain_db $&in_1db_v\\" > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}

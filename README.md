@@ -24,7 +24,12 @@ point, and `make test` runs it first. `make checks` runs our two checks of the e
 driver (the ac gain against a transient tone, and the compression point against a tanh
 model), and `make test` runs it too. `make mc300` runs 300 Monte Carlo samples of the
 driver at the `gain_mc` row's point (outside CI, about a minute on eight cores) and writes
-their statistics and gain histogram into `build/mc300/`. CI runs
+their statistics and gain histogram into `build/mc300/`. `make datasheet` installs CACE
+2.13.0 into a virtual environment under `build/cace/`, runs the whole CACE datasheet
+`cace/txdriver.yaml` on the schematic and then on CACE's own rc extraction, and writes
+CACE's summaries and a table of both columns beside signoff's figures into
+`build/datasheet/` (outside CI, after `make signoff`; `doc/datasheet.md` has its figures).
+`make test` runs CACE once, on the supply current at tt on the schematic. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -32,7 +37,7 @@ HOME, and prints each stage's time and the pending list.
 
 The project needs these on PATH, with `PDK_ROOT` pointing at a tree that holds sky130A
 (`PDK` defaults to `sky130A`). `.ci/run` installs the Debian packages among them (make,
-tcl, patch, KLayout) and checks that the others are present:
+tcl, tcllib, patch, KLayout, Python's venv and tkinter) and checks that the others are present:
 
 | tool | used for |
 |---|---|
@@ -43,8 +48,9 @@ tcl, patch, KLayout) and checks that the others are present:
 | tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
 | Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`), its tests and the layout picture |
 | patch | the tests' broken copies of our own checks |
-| tcllib | `math::statistics` for the Monte Carlo report (`driver/mc_report.tcl`) |
+| tcllib | `math::statistics` for the Monte Carlo report (`driver/mc_report.tcl`), and `yaml` for reading the CACE datasheet |
 | gnuplot | the sizing study's plots and the Monte Carlo histogram (`make sizing` and `make mc300` only) |
+| Python 3 with venv and tkinter | CACE 2.13.0, which `make` installs from PyPI into `build/cace/venv` (`CACE_PYTHON` names the interpreter) |
 
 Our KLayout scripts run under `$PYTHON_EXE` where it is set, and under `python3` from
 PATH otherwise. That choice is made in one place, `prims/python.tcl`, which stops with a
@@ -64,8 +70,9 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
 | `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister and the finger, pin and ring checks |
 | `driver/` | the driver's instance parameters, its layout assembly in Magic Tcl, the plate check, the loss breakdown and the picture script |
-| `xschem/` | the driver's schematic and its batch netlisting |
-| `benches/` | the ngspice decks that `signoff` runs |
+| `xschem/` | the driver's schematic, its batch netlisting and the generated symbol with its generator |
+| `benches/` | the ngspice decks that `signoff` runs, each with its measurement in `benches/control/` |
+| `cace/` | the CACE datasheet, its xschem testbenches (which include the same measurement files), the check against the locked limits and the report of both columns |
 | `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | the project's test scripts, which share `harness.tcl`, their inputs and deliberate test bugs in `tests/cases/`, and the planted faults in `tests/faults/` |
