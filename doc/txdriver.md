@@ -141,6 +141,14 @@ by about 1 um (7 um2).
 | rings | `tclsh prims/ring_check.tcl build/driver/txdriver` | both rings closed in place, every fet group inside a ring of its kind |
 | plates | `tclsh driver/plate_check.tcl` | each MIM capacitor's bottom plate on `in` |
 
+## Benches
+
+Each bench deck in `benches/` holds the circuit around the driver and includes its
+measurement from `benches/control/`. The CACE testbenches in `cace/templates/` include
+the same files, and `doc/datasheet.md` gives the datasheet's figures on the schematic and
+on CACE's extraction. Our own tools that run a deck outside the project's root read it
+through `pool::deck`, which inlines the control file as signoff does.
+
 ## Figures
 
 The figures below come from the CI run of `.ci/run` at commit `aaf7aff` (2026-12-22),
