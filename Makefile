@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing loss checks mc300 cace_ci datasheet test clean
+.PHONY: all prims driver pictures signoff sizing loss checks mc300 cace_ci datasheet cace_points crossings extraction_table test clean
 
 all: prims driver signoff
 
@@ -130,9 +130,43 @@ datasheet: prims driver $(CACE) $(CACE_CORNERS)
 	cp build/cace/summary_schematic.md build/cace/summary_rcx.md build/datasheet/
 	tclsh cace/report.tcl cace/txdriver.yaml build/cace/schematic/RUN_* build/cace/rcx/RUN_* $(SIGNOFF_VALUES) build/datasheet/columns.md
 
+# CACE's figures at one point of each binding figure on the schematic, which
+# tests/runner.tcl holds the runner to; outside CI, it rewrites the fixture
+cace_points: driver $(CACE) $(CACE_CORNERS)
+	bash cace/run.sh $(CACE) schematic build/cace/points --parameter gain supply_current swing_1db off_current enable_settle
+	tclsh cace/points.tcl build/cace/points/RUN_* tests/fixtures/cace_points.csv
+
+# The crossings of the ranges (DR8) on signoff's rc extraction, outside CI: the
+# ac bench at 1.62 V, -40 and 85 C over ss, sf, fs and ff with every pairing of
+# high and low passives, and the enable bench at the high-resistance half
+CROSSINGS := $(foreach p,ss sf fs ff,$(foreach r,high low,$(foreach c,high low,$(p)_res_$(r)_cap_$(c))))
+SLOW_CROSSINGS := $(filter %_res_high_cap_high %_res_high_cap_low,$(CROSSINGS))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings: prims driver $(CACE_CORNERS)
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	tclsh cace/corners.tcl signoff/txdriver.limits.toml build/cace/corners $(CROSSINGS)
+	signoff sim signoff/txdriver.toml op --corner tt
+	cp build/signoff/txdriver.sim.op/spec/op/tt/cells.spice build/crossings/txdriver_rc.spice
+	tclsh runner/run.tcl --netlist build/crossings/txdriver_rc.spice --out build/crossings/ac --parameter gain \
+		--condition corner=$(subst $(space),$(comma),$(CROSSINGS)) --condition temperature=-40,85 --condition vdd=1.62
+	tclsh runner/run.tcl --netlist build/crossings/txdriver_rc.spice --out build/crossings/enable --parameter enable_settle \
+		--condition corner=$(subst $(space),$(comma),$(SLOW_CROSSINGS)) --condition temperature=-40,85 --condition vdd=1.62
+
+# The pre- and post-layout table: the runner's whole datasheet on the schematic
+# beside signoff's figures on its extraction; outside CI, after make signoff
+extraction_table: driver $(CACE_CORNERS)
+	test -f $(SIGNOFF_VALUES) || { echo "no $(SIGNOFF_VALUES): run make signoff first"; exit 1; }
+	tclsh runner/run.tcl --out build/extraction/schematic
+	tclsh runner/table.tcl build/extraction/schematic/values.csv $(SIGNOFF_VALUES) build/extraction/table.md
+
 test: prims driver loss checks cace_ci
 	tclsh tests/datasheet.tcl
 	tclsh tests/cace.tcl
+	tclsh tests/runner.tcl
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl

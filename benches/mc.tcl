@@ -9,7 +9,7 @@
 # SIGNOFF_SEED, and the deck includes the copies in their place.
 
 set here [file dirname [file normalize [info script]]]
-source [file join [file dirname $here] sizing pool.tcl]
+source [file join [file dirname $here] runner pool.tcl]
 source [file join $here process_list.tcl]
 
 namespace eval draw {

@@ -5,7 +5,7 @@
 # Reads the continuous parameter files of the typical corner and the global
 # model file under $PDK_ROOT/$PDK.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] runner pool.tcl]
 
 namespace eval process {
     variable files {

@@ -1,10 +1,12 @@
 # The kit's models for each corner of the limits, as CACE's testbenches include them
 #
-#   tclsh cace/corners.tcl LIMITS FOLDER
+#   tclsh cace/corners.tcl LIMITS FOLDER [NAME ...]
 #
 # Each FOLDER/CORNER.spice holds signoff's header for that corner without its
 # seed, temperature and supply lines, which the testbenches set from CACE's
-# conditions.
+# conditions. Besides the corners of the limits, a NAME such as
+# sf_res_high_cap_low gives a process with both passives' corners, for the
+# crossings.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing corners.tcl]
 
@@ -23,13 +25,25 @@ proc cace_corners::models {corner} {
     return $title$body
 }
 
-proc cace_corners::main {arguments} {
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh cace/corners.tcl LIMITS FOLDER"
+# A crossing named PROCESS_res_RES_cap_CAP
+proc cace_corners::crossing {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_res_(high|low)_cap_(high|low)$} $name -> process res cap]} {
+        error "$name is not a crossing like sf_res_high_cap_low"
     }
-    lassign $arguments limits folder
+    return [dict create name $name process $process res $res cap $cap]
+}
+
+proc cace_corners::main {arguments} {
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh cace/corners.tcl LIMITS FOLDER [NAME ...]"
+    }
+    set names [lassign $arguments limits folder]
+    set corners [corners::read $limits]
+    foreach name $names {
+        lappend corners [crossing $name]
+    }
     file mkdir $folder
-    foreach corner [corners::read $limits] {
+    foreach corner $corners {
         set channel [open [file join $folder [dict get $corner name].spice] w]
         puts -nonewline $channel [models $corner]
         close $channel

@@ -5,13 +5,11 @@
 
 package require yaml
 package require csv
-source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] runner pool.tcl]
+
+source [file join [file dirname [file normalize [info script]]] units.tcl]
 
 namespace eval report {
-    # CACE keeps figures in SI units and shows them in the datasheet's unit.
-    # It reads no prefix from um2, so it shows the area, which Magic gives it
-    # in square metres, as 0.000 um2.
-    variable scale {dB 1 V 1 mA 1e-3 uA 1e-6 ns 1e-9 MHz 1e6 nV/rtHz 1e-9 um2 1e-12}
     variable conditions {corner temperature vdd}
 }
 
@@ -64,7 +62,6 @@ proc report::rows {path} {
 
 # Points of one row in one CACE run, as a list of {conditions value}
 proc report::points {run row} {
-    variable scale
     variable conditions
     set name [dict get $row name]
     if {[dict get $row tool] eq "magic_area"} {
@@ -84,9 +81,8 @@ proc report::points {run row} {
     if {$column < 0} {
         error "$path has no column [dict get $row result]"
     }
-    set unit [dict get $row unit]
-    if {![dict exists $scale $unit]} {
-        error "no scale for the unit $unit of $name"
+    if {[catch {units::scale [dict get $row unit]} factor]} {
+        error "$factor of $name"
     }
     set points {}
     foreach line [lrange $lines 1 end] {
@@ -102,7 +98,7 @@ proc report::points {run row} {
             }
         }
         set value [number [lindex $fields $column] "$name in $path"]
-        lappend points [list $point [expr {$value / [dict get $scale $unit]}]]
+        lappend points [list $point [expr {$value / $factor}]]
     }
     if {![llength $points]} {
         error "$path holds no point"

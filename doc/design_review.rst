@@ -138,7 +138,13 @@ review and adds its findings here as new rows.
        example sf and fs against each passive corner, or high R with low C.
      - ``make crossings`` runs outside CI before the corners count as closed. A miss
        becomes a row or a listed item.
-     - open: the crossings report in ``doc/`` (Extraction and the datasheet)
+     - Covered by ``make crossings`` and ``doc/crossings.md``. The runner runs
+       the gain row's ac bench at 32 crossings (ss, sf, fs and ff with every
+       pairing of high and low resistors and capacitors, -40 and 85 C, 1.62 V)
+       and the start-up row's enable bench at the 16 with high resistors, on
+       signoff's rc extraction. No crossing misses a row. The worst are
+       8.64 dB at ss with high resistors and low capacitors and 82.1 ns at sf
+       with both high, each a little beyond the locked corners.
    * - DR9
      - high
      - The first issue could not pass DRC. Device primitives without taps break
@@ -279,7 +285,7 @@ review and adds its findings here as new rows.
      - Every path of ours that starts ngspice sets ``ngbehavior=hsa``.
      - Covered by the binning cases of ``tests/sizing_infra.tcl``, run by
        ``make test``. One procedure (``pool::spiceinit``) writes the
-       ``.spiceinit`` of both the sizing pool and the harness's ``bench_on``, and
+       ``.spiceinit`` of both the pool (``runner/pool.tcl``) and the harness's ``bench_on``, and
        the deck ``tests/cases/binning.sp`` runs a 40 um nfet of 20 fingers beside
        one 2 um finger at ss, 1.62 V, -40 C on each path. Both fets must be in
        one model bin, and the wide one must carry 20 times the finger's current
@@ -297,8 +303,10 @@ review and adds its findings here as new rows.
        parameter and CACE copies as ``.spiceinit`` into each run folder.
        ``tests/cace.tcl`` runs the binning deck in a copy of that folder from
        CI's CACE run, with an empty HOME, and finds the same bin. The same
-       folder with the ``hsa`` line removed fails. The runner is not built yet
-       and must get the same case when it is.
+       folder with the ``hsa`` line removed fails. The runner
+       (``runner/run.tcl``) runs every testbench through the same pool, and
+       ``tests/runner.tcl`` runs the binning deck with the ``.spiceinit`` of one
+       of its run folders and finds the same bin.
    * - DR18
      - high
      - A process draw written as a file of ``.param`` lines acts as mismatch,

@@ -6,7 +6,7 @@
 # AC_RUN and TRAN_RUN are run folders of `signoff sim signoff/txdriver.toml`.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizing pool.tcl]
+source [file join $root runner pool.tcl]
 
 namespace eval check {
     variable fft_limit_db 0.5

@@ -7,7 +7,7 @@
 # holding run.sp, cells.spice and run.log.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizing pool.tcl]
+source [file join $root runner pool.tcl]
 source [file join $root sizing picker.tcl]
 
 namespace eval loss {

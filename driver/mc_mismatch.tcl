@@ -9,7 +9,7 @@
 # driver/mc_report.tcl reads them.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root sizing pool.tcl]
+source [file join $root runner pool.tcl]
 
 proc main {runs out} {
     set deck [pool::deck [file join $::root benches mc.sp]]

@@ -10,7 +10,7 @@ if {[catch {package require math::statistics}]} {
     exit 1
 }
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] runner pool.tcl]
 
 namespace eval mc {
     variable figures {gain_db idd_ma}

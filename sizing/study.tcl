@@ -5,7 +5,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {corners pool table transient picker} {
+source [file join $root runner pool.tcl]
+foreach part {corners table transient picker} {
     source [file join $here $part.tcl]
 }
 

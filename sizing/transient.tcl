@@ -1,7 +1,7 @@
 # Start-up and 1 dB compression decks for one candidate, and their figures
 
 if {[info commands ::pool::values] eq ""} {
-    source [file join [file dirname [file normalize [info script]]] pool.tcl]
+    source [file join [file dirname [file dirname [file normalize [info script]]]] runner pool.tcl]
 }
 
 namespace eval transient {

@@ -4,7 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source sizing/pool.tcl
+source runner/pool.tcl
 
 set cases {}
 

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] harness.tcl]
 source sizing/corners.tcl
-source sizing/pool.tcl
+source runner/pool.tcl
 source sizing/table.tcl
 
 proc scratch {name} {
@@ -331,7 +331,7 @@ case binning_without_hsa {
     set folder [file join [scratch sizing_binning_without_hsa] binning]
     set child [interp create]
     set status [catch {
-        $child eval [list source [file join $broken sizing pool.tcl]]
+        $child eval [list source [file join $broken runner pool.tcl]]
         $child eval [list pool::run [list [list binning $folder [binning_deck]]] 1]
     } results]
     interp delete $child
@@ -433,7 +433,7 @@ proc hsa_patch {} {
 
 case broken_copy_applies_the_patch {
     set folder [broken_copy tests/cases/pool_without_hsa.patch]
-    set channel [open [file join $folder sizing pool.tcl]]
+    set channel [open [file join $folder runner pool.tcl]]
     set text [read $channel]
     close $channel
     expect {[string first ngbehavior $text] < 0} "the copy still sets the hsa mode"
@@ -450,7 +450,7 @@ case broken_copy_refuses_a_patch_without_its_warning {
 }
 
 case broken_copy_refuses_a_file_not_in_the_project {
-    fails {broken_copy [patch_file elsewhere [string map {sizing/pool.tcl sizing/absent.tcl} [hsa_patch]]]} {"sizing/absent.tcl"}
+    fails {broken_copy [patch_file elsewhere [string map {runner/pool.tcl runner/absent.tcl} [hsa_patch]]]} {"runner/absent.tcl"}
 }
 
 case broken_copy_refuses_a_missing_patch {

@@ -2,7 +2,8 @@
 # `make test`
 
 source [file join [file dirname [info script]] harness.tcl]
-foreach part {corners pool table picker} {
+source runner/pool.tcl
+foreach part {corners table picker} {
     source sizing/$part.tcl
 }
 

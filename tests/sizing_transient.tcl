@@ -1,7 +1,7 @@
 # The start-up and compression decks on behavioural stand-ins with known answers
 
 source [file join [file dirname [info script]] harness.tcl]
-source sizing/pool.tcl
+source runner/pool.tcl
 source sizing/transient.tcl
 
 set folder [file join $root build tests sizing_transient]

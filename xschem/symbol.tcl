@@ -6,7 +6,7 @@
 # .subckt pin order from its symbol once the symbol exists, and the benches
 # instantiate the driver as "in out en vdd vss".
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] sizing pool.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] runner pool.tcl]
 
 namespace eval symbol {
     variable sides {in left out right en left vdd top vss bottom}

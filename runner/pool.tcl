@@ -81,9 +81,11 @@ proc pool::finish {name folder pipe log bytes {problem {}}} {
         }
     }
     dict set results $name [dict create status $status log $text folder $folder]
-    if {$announce} {
+    if {$announce eq "1"} {
         puts "done $name ([dict size $results] of $total)"
         flush stdout
+    } elseif {$announce ne "0"} {
+        {*}$announce $name [dict get $results $name] [dict size $results] $total
     }
     set wake 1
 }
@@ -140,7 +142,9 @@ proc pool::run {jobs {workers {}} {progress 0}} {
     }
 
     # Runs
-    set announce [expr {!!$progress}]
+    # PROGRESS is a boolean for a line a run, or a command that is given each
+    # finished run's name, result, count and the total
+    set announce [expr {[string is boolean -strict $progress] ? (!!$progress) : $progress}]
     set results {}
     set total [llength $waiting]
     while {[llength $waiting] || $running} {

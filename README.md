@@ -29,7 +29,15 @@ their statistics and gain histogram into `build/mc300/`. `make datasheet` instal
 `cace/txdriver.yaml` on the schematic and then on CACE's own rc extraction, and writes
 CACE's summaries and a table of both columns beside signoff's figures into
 `build/datasheet/` (outside CI, after `make signoff`; `doc/datasheet.md` has its figures).
-`make test` runs CACE once, on the supply current at tt on the schematic. CI runs
+`make test` runs CACE once, on the supply current at tt on the schematic.
+`tclsh runner/run.tcl` runs the same datasheet with plain ngspice where CACE is absent,
+on the schematic or on a netlist given with `--netlist`, and prints each figure beside
+its limit (its options are listed at the head of the script). `make crossings`
+runs it on signoff's rc extraction at the crossings of the ranges (outside CI,
+`doc/crossings.md`), `make extraction_table` writes every point of every row on the
+schematic beside signoff's figure on the extraction into `build/extraction/table.md`
+(after `make signoff`), and `make cace_points` rewrites the fixture of CACE's figures that
+the runner's test compares with. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -73,7 +81,8 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `xschem/` | the driver's schematic, its batch netlisting and the generated symbol with its generator |
 | `benches/` | the ngspice decks that `signoff` runs, each with its measurement in `benches/control/` |
 | `cace/` | the CACE datasheet, its xschem testbenches (which include the same measurement files), the check against the locked limits and the report of both columns |
-| `sizing/` | the sizing study: candidate circuits, corner headers, parallel runs, the picker and the pick |
+| `sizing/` | the sizing study: candidate circuits, corner headers, the picker and the pick |
+| `runner/` | the pool of parallel ngspice runs that every tool of ours shares, and the runner of the datasheet |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | the project's test scripts, which share `harness.tcl`, their inputs and deliberate test bugs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | short reports, the CI time budget and the design-review table |
