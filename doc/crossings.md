@@ -16,13 +16,14 @@ Each crossing is named after its parts, for example `sf_res_high_cap_low`, and
 `cace/corners.tcl` writes its models from the kit's continuous parameter files as
 signoff builds its corners. The enable bench runs at the high-resistance half because
 Rref and Rb set the bias current and the charging of the gate nets. A run of the other
-half, made once with the runner at the same commit, shows that it is faster: its slowest
-point is 61.4 ns (`sf_res_low_cap_high`, -40 C), against 82.1 ns for the slow half.
+half, made once with the runner on the same netlist, shows that it is faster: its
+slowest point is 61.4 ns (`sf_res_low_cap_high`, -40 C), against 82.1 ns for the slow
+half.
 
 ## Results
 
-The figures come from `make crossings` at commit 7856fdc's driver (the layout has not
-changed since), run on six cores in 6 min 41 s, nearly all of it in the enable points.
+The figures come from `make crossings` at commit ef76917, which took 4 min 4 s on the
+development machine's eight cores, nearly all of it in the enable points.
 
 | row | limit | worst crossing | point | locked corner beside it |
 |---|---|---|---|---|
