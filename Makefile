@@ -7,7 +7,7 @@ export PDK
 PARAMS := $(sort $(wildcard params/*.tcl))
 PRIM_TOOLS := prims/build.tcl prims/params.tcl prims/netlist.tcl prims/kit.tcl prims/rules.tcl prims/draw.tcl prims/row.tcl
 
-.PHONY: all prims driver pictures signoff sizing loss checks mc300 cace_ci datasheet cace_points crossings extraction_table test clean
+.PHONY: all prims driver pictures signoff sizing loss checks mc300 cace_ci datasheet cace_points crossings extraction_table model model_fit symbol test clean
 
 all: prims driver signoff
 
@@ -163,10 +163,32 @@ extraction_table: driver $(CACE_CORNERS)
 	tclsh runner/run.tcl --out build/extraction/schematic
 	tclsh runner/table.tcl build/extraction/schematic/values.csv $(SIGNOFF_VALUES) build/extraction/table.md
 
-test: prims driver loss checks cace_ci
+# The xschem symbol, from the schematic's ports
+symbol:
+	tclsh xschem/symbol.tcl
+
+# The driver's Verilog-A model compiled by OpenVAF, and its comparison with
+# the extracted figures in models/txdriver_fit.txt
+model: build/models/txdriver.osdi
+	tclsh tests/model.tcl
+
+build/models/txdriver.osdi: models/txdriver.va
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
+	test -s $@
+
+# The extracted figures and the fit, outside CI, after make crossings
+model_fit:
+	tclsh models/figures.tcl
+	tclsh models/fit.tcl
+
+test: prims driver loss checks cace_ci build/models/txdriver.osdi
 	tclsh tests/datasheet.tcl
 	tclsh tests/cace.tcl
 	tclsh tests/runner.tcl
+	tclsh tests/model.tcl
+	tclsh tests/views.tcl
 	tclsh tests/run.tcl
 	tclsh tests/res_fb.tcl
 	tclsh tests/cap_mim.tcl

@@ -1,4 +1,4 @@
-#   PYTHON prims/pin_check.py [--params FILE] [GDS...], PYTHON as prims/python.tcl chooses it
+#   PYTHON prims/pin_check.py [--params FILE] [GDS or LEF...], PYTHON as prims/python.tcl chooses it
 
 import glob
 import os
@@ -6,11 +6,13 @@ import subprocess
 import sys
 from collections import namedtuple
 
+# A LEF is read as text, so only a GDS needs KLayout's module
 try:
     import klayout.db as db
 except ImportError as error:
-    sys.exit(f"FAIL {sys.executable} has no KLayout module ({error}), so no pin can be checked; "
-             "set PYTHON_EXE to a Python that has it")
+    db = None
+    MISSING_MODULE = (f"{sys.executable} has no KLayout module ({error}), so no pin can be checked; "
+                      "set PYTHON_EXE to a Python that has it")
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS_TOOL = os.path.join(ROOT, "prims", "params.tcl")
@@ -108,6 +110,8 @@ def alone(layout, name):
 
 
 def read_layout(cell, gds):
+    if db is None:
+        raise CheckError(MISSING_MODULE)
     layout = db.Layout()
     try:
         layout.read(gds)
@@ -204,6 +208,105 @@ def check(cell, gds, params):
     return problems
 
 
+# The layer names of every pin in a LEF's MACRO for the cell, in order. Magic
+# writes the whole net of a port into its PORT, so a pin may list several.
+def read_lef(cell, lef):
+    try:
+        with open(lef) as channel:
+            lines = channel.read().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {lef}: {error.strerror}")
+
+    def garbled(number, what):
+        return CheckError(f"{lef} line {number}: {what}")
+
+    pins = {}
+    macro = False
+    pin = None
+    block = None
+    found = False
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].replace(";", " ; ").split()
+        if not words:
+            continue
+        keyword = words[0]
+        if not macro:
+            if keyword == "MACRO":
+                if len(words) != 2:
+                    raise garbled(number, "MACRO without one name")
+                if words[1] == cell:
+                    if found:
+                        raise garbled(number, f"MACRO {cell} given twice")
+                    macro = found = True
+            continue
+        if block is not None:
+            if keyword == "END" and len(words) == 1:
+                block = None
+            elif keyword == "END":
+                raise garbled(number, f"{block} ended by END {words[1]}")
+            elif keyword == "LAYER" and pin is not None:
+                if len(words) < 2 or words[1] == ";":
+                    raise garbled(number, f"LAYER without a name in PIN {pin}")
+                pins[pin].append(words[1])
+            continue
+        if pin is not None:
+            if keyword == "PORT":
+                block = "PORT"
+            elif keyword == "END":
+                if words[1:2] != [pin]:
+                    raise garbled(number, f"PIN {pin} ended by {' '.join(words)}")
+                pin = None
+            elif keyword in ("PIN", "MACRO", "OBS"):
+                raise garbled(number, f"{keyword} inside PIN {pin}")
+            continue
+        if keyword == "PIN":
+            if len(words) != 2:
+                raise garbled(number, "PIN without one name")
+            pin = words[1]
+            if pin in pins:
+                raise garbled(number, f"PIN {pin} given twice")
+            pins[pin] = []
+        elif keyword == "OBS":
+            block = "OBS"
+        elif keyword == "END":
+            if words[1:2] != [cell]:
+                raise garbled(number, f"MACRO {cell} ended by {' '.join(words)}")
+            macro = False
+    if not found:
+        raise CheckError(f"{lef} has no MACRO {cell}")
+    if macro:
+        what = f"PIN {pin}" if pin is not None else f"MACRO {cell}"
+        raise CheckError(f"{lef} ends inside {what}, so it is cut short")
+    return pins
+
+
+# LEF names the local interconnect li1
+LEF_LAYERS = {"li": "li1"}
+
+
+def check_lef(cell, lef, params):
+    primitive, variants, pins, nets = declarations(params)
+    if primitive is not None and not any(cell == f"{primitive}_{variant}" for variant in variants):
+        raise CheckError(f"{cell} is no variant of {primitive} in {params}")
+    if not os.path.exists(lef):
+        raise CheckError(f"no LEF {lef}, so pins {' '.join(pins)} are unchecked")
+    written = read_lef(cell, lef)
+    problems = []
+    for name, layer in pins.items():
+        expected = LEF_LAYERS.get(layer, layer)
+        if name not in written:
+            problems.append(f"pin {name}: no PIN in the LEF, declared on {layer}")
+        elif not written[name]:
+            problems.append(f"pin {name}: PIN without a PORT layer in the LEF, declared on {layer}")
+        elif expected not in written[name]:
+            layers = ", ".join(dict.fromkeys(written[name]))
+            problems.append(f"pin {name}: PORT on {layers} in the LEF, declared on {layer}")
+    for name in written:
+        if name not in pins:
+            problems.append(f"pin {name}: PIN in the LEF, not declared")
+    return problems
+
+
 def default_cells():
     files = sorted(glob.glob(os.path.join(ROOT, "params", "*.tcl")))
     cells = {}
@@ -225,17 +328,21 @@ def params_of(cell):
 
 
 def main(arguments):
+    usage = "usage: pin_check.py [--params FILE] [GDS or LEF...]"
     params = None
     if arguments[:1] == ["--params"]:
         if len(arguments) < 3:
-            sys.exit("usage: pin_check.py [--params FILE] [GDS...]")
+            sys.exit(usage)
         params = arguments[1]
         arguments = arguments[2:]
     if any(argument.startswith("-") for argument in arguments):
-        sys.exit("usage: pin_check.py [--params FILE] [GDS...]")
+        sys.exit(usage)
+    if db is None and not (arguments and all(argument.endswith(".lef") for argument in arguments)):
+        print(f"FAIL {MISSING_MODULE}")
+        return 1
 
     if arguments:
-        cells = [(os.path.splitext(os.path.basename(gds))[0], gds) for gds in arguments]
+        cells = [(os.path.splitext(os.path.basename(path))[0], path) for path in arguments]
     else:
         try:
             cells = default_cells()
@@ -247,9 +354,10 @@ def main(arguments):
             return 1
 
     failed = 0
-    for cell, gds in cells:
+    for cell, path in cells:
+        test = check_lef if path.endswith(".lef") else check
         try:
-            problems = check(cell, gds, params or params_of(cell))
+            problems = test(cell, path, params or params_of(cell))
         except CheckError as error:
             problems = [str(error)]
         if problems:

@@ -26,13 +26,14 @@ proc pool::write {path text} {
 # Settings for an ngspice run in the folder, read when SPICE_USERINIT_DIR names
 # it. The hsa mode is needed so that the kit's multi-finger fets take their bin
 # from W/nf, not from the total width. One thread is set because ngspice runs
-# the kit's BSIM4 fets on two otherwise.
-proc pool::spiceinit {folder} {
-    write [file join $folder .spiceinit] [join {
-        "set ngbehavior=hsa"
-        "set ng_nomodcheck"
-        "set num_threads=1"
-    } \n]\n
+# the kit's BSIM4 fets on two otherwise. EXTRA lines follow, such as a
+# line "osdi FILE" that loads a compiled model.
+proc pool::spiceinit {folder {extra {}}} {
+    write [file join $folder .spiceinit] [join [list \
+        "set ngbehavior=hsa" \
+        "set ng_nomodcheck" \
+        "set num_threads=1" \
+        {*}$extra] \n]\n
 }
 
 # Whether a path is the folder or lies inside it

@@ -305,4 +305,85 @@ case pin_garbled_parameter_file {
         pd_switch_default {"garbled"}
 }
 
+# Pins of the LEFs
+
+# A copy of the driver's LEF in a case's folder; each edit is a regsub
+# pattern and replacement, and must change it
+proc lef_copy {name edits} {
+    set text [pool::read_file build/driver/txdriver.lef]
+    foreach {pattern replacement} $edits {
+        expect {[regsub -all $pattern $text $replacement text] > 0} "'$pattern' is not in txdriver.lef"
+    }
+    set path [file join [scratch $name] txdriver.lef]
+    pool::write $path $text
+    return $path
+}
+
+proc driver_lef {path} {
+    return [pin_check --params driver/txdriver.params $path]
+}
+
+# The FAIL line of the driver must be exactly the message given
+proc lef_refused {result message} {
+    set line [failed $result txdriver {}]
+    expect {$line eq $message} "the check printed: $line"
+}
+
+case lef_driver {
+    lassign [driver_lef build/driver/txdriver.lef] code output
+    expect {$code == 0 && $output eq "PASS txdriver"} "exit code $code: $output"
+}
+
+case lef_every_primitive {
+    passed_every_cell [pin_check {*}[lmap cell [variants] {string cat build/prims/$cell.lef}]]
+}
+
+# A LEF is text, so its check needs no KLayout module
+case lef_driver_without_the_module {
+    lassign [command [bare_python] prims/pin_check.py --params driver/txdriver.params build/driver/txdriver.lef] code output
+    expect {$code == 0 && $output eq "PASS txdriver"} "exit code $code: $output"
+}
+
+case lef_pin_missing {
+    set path [lef_copy lef_no_en {{\n  PIN en\n.*?\n  END en\n} "\n"}]
+    lef_refused [driver_lef $path] "pin en: no PIN in the LEF, declared on met2"
+}
+
+case lef_pin_extra {
+    set pin "  PIN rs\n    DIRECTION INOUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER met1 ;\n        RECT 30.000 20.000 30.500 20.500 ;\n    END\n  END rs\n  OBS"
+    set path [lef_copy lef_rs [list {\n  OBS} "\n$pin"]]
+    lef_refused [driver_lef $path] "pin rs: PIN in the LEF, not declared"
+}
+
+# in has met3 alone in its PORT, en has li1 to met3
+case lef_pin_on_other_layer {
+    set path [lef_copy lef_in_met2 {{(\n  PIN in\n(?:    [^\n]*\n)*?      LAYER )met3 ;} {\1met2 ;}}]
+    lef_refused [driver_lef $path] "pin in: PORT on met2 in the LEF, declared on met3"
+    set path [lef_copy lef_en_met4 {{(\n  PIN en\n(?:    [^\n]*\n)*?      LAYER )met2 ;} {\1met4 ;}}]
+    lef_refused [driver_lef $path] "pin en: PORT on li1, met1, met4, met3 in the LEF, declared on met2"
+}
+
+case lef_pin_without_port {
+    set path [lef_copy lef_out_no_port {{(\n  PIN out\n(?:    [^\n]*\n)*?)    PORT\n.*?\n    END\n  END out\n} "\\1  END out\n"}]
+    lef_refused [driver_lef $path] "pin out: PIN without a PORT layer in the LEF, declared on met4"
+}
+
+case lef_missing {
+    set path [file join [scratch lef_absent] txdriver.lef]
+    lef_refused [driver_lef $path] "no LEF $path, so pins in out en vdd vss are unchecked"
+}
+
+case lef_garbled {
+    set path [lef_copy lef_cut {{\n  PIN en\n.*$} "\n  PIN en\n"}]
+    lef_refused [driver_lef $path] "$path ends inside PIN en, so it is cut short"
+    set path [lef_copy lef_other_macro {{\nMACRO txdriver\n} "\nMACRO txdriver2\n"}]
+    lef_refused [driver_lef $path] "$path has no MACRO txdriver"
+    set path [lef_copy lef_en_twice {{(\n  PIN en\n.*?\n  END en\n)} {\1\1}}]
+    set line [failed [driver_lef $path] txdriver {"PIN en given twice"}]
+    expect {[regexp "^$path line \\d+: PIN en given twice\$" $line]} "the check printed: $line"
+    set path [lef_copy lef_en_unended {{\n  END en\n} "\n"}]
+    set line [failed [driver_lef $path] txdriver {"PIN inside PIN en"}]
+    expect {[regexp "^$path line \\d+: PIN inside PIN en\$" $line]} "the check printed: $line"
+}
+
 run_cases

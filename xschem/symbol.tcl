@@ -1,6 +1,8 @@
-# Writes xschem/txdriver.sym from the ports of xschem/txdriver.sch
+# Writes xschem/txdriver.sym from the ports of xschem/txdriver.sch, or checks
+# that a symbol's pins are the schematic's ports, in name and order
 #
 #   tclsh xschem/symbol.tcl [SCHEMATIC [SYMBOL]]
+#   tclsh xschem/symbol.tcl check SCHEMATIC SYMBOL
 #
 # The pins keep the schematic's port order, because xschem takes a cell's
 # .subckt pin order from its symbol once the symbol exists, and the benches
@@ -14,10 +16,17 @@ namespace eval symbol {
 
 # The ports of a schematic in file order, from its iopin, ipin and opin instances
 proc symbol::ports {path} {
+    set text [pool::read_file $path]
+    if {![string match "v \{xschem *" $text]} {
+        error "$path is not an xschem file"
+    }
     set ports {}
-    foreach line [split [pool::read_file $path] \n] {
-        if {![regexp {^C \{devices/(iopin|ipin|opin)\.sym\} .*\{(.*)\}\s*$} $line -> kind attributes]} {
+    foreach line [split $text \n] {
+        if {![regexp {^C \{devices/(iopin|ipin|opin)\.sym\}} $line]} {
             continue
+        }
+        if {![regexp {^C \{devices/(iopin|ipin|opin)\.sym\} .*\{(.*)\}\s*$} $line -> kind attributes]} {
+            error "$path: a pin whose attributes are not on its line: $line"
         }
         if {![regexp {(?:^|\s)lab=(\S+)} $attributes -> name]} {
             error "$path: a pin without a label: $line"
@@ -31,6 +40,68 @@ proc symbol::ports {path} {
         error "$path has no ports"
     }
     return $ports
+}
+
+# The pins of a symbol in file order, from its pin boxes on layer 5
+proc symbol::pins {path} {
+    set text [pool::read_file $path]
+    if {![string match "v \{xschem *" $text]} {
+        error "$path is not an xschem file"
+    }
+    set pins {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "B 5 *" $line]} {
+            continue
+        }
+        set box {^B 5 [-+.0-9eE]+ [-+.0-9eE]+ [-+.0-9eE]+ [-+.0-9eE]+ \{(.*)\}\s*$}
+        if {![regexp $box $line -> attributes] || ![regexp {(?:^|\s)name=(\S+)} $attributes -> name]} {
+            error "$path line $number: a garbled pin: $line"
+        }
+        if {$name in $pins} {
+            error "$path: pin $name given twice"
+        }
+        lappend pins $name
+    }
+    if {![llength $pins]} {
+        error "$path has no pins"
+    }
+    return $pins
+}
+
+# What differs between the schematic's ports and the symbol's pins. A port
+# missing from the symbol whose place holds a pin that the schematic lacks is
+# taken as renamed.
+proc symbol::differences {ports pins} {
+    set missing [lmap name $ports {expr {$name in $pins ? [continue] : $name}}]
+    set extra [lmap name $pins {expr {$name in $ports ? [continue] : $name}}]
+    set problems {}
+    foreach name $missing {
+        set place [lsearch -exact $ports $name]
+        set other [lindex $pins $place]
+        if {$other ne "" && $other in $extra} {
+            lappend problems "pin [expr {$place + 1}] is $name in the schematic but $other on the symbol (renamed)"
+            set extra [lsearch -all -inline -exact -not $extra $other]
+        } else {
+            lappend problems "port $name of the schematic has no pin on the symbol (missing)"
+        }
+    }
+    foreach name $extra {
+        lappend problems "pin $name of the symbol is no port of the schematic (extra)"
+    }
+    if {![llength $problems] && $ports ne $pins} {
+        lappend problems "the pins are in the order $pins on the symbol but $ports in the schematic"
+    }
+    return $problems
+}
+
+proc symbol::check {schematic symbol} {
+    set problems [differences [ports $schematic] [pins $symbol]]
+    if {[llength $problems]} {
+        error [join [lmap problem $problems {string cat "$symbol: " $problem}] \n]
+    }
+    return "$symbol: pins [pins $symbol], as in $schematic"
 }
 
 # One pin: its box, stub and name, with the stub's end at x y
@@ -79,6 +150,13 @@ proc symbol::text {ports} {
 
 proc symbol::main {arguments} {
     set here [file dirname [file normalize [info script]]]
+    if {[lindex $arguments 0] eq "check"} {
+        if {[llength $arguments] != 3} {
+            error "usage: tclsh xschem/symbol.tcl check SCHEMATIC SYMBOL"
+        }
+        puts [check {*}[lrange $arguments 1 end]]
+        return
+    }
     lassign $arguments schematic symbol
     if {$schematic eq ""} {
         set schematic [file join $here txdriver.sch]
@@ -91,7 +169,9 @@ proc symbol::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {symbol::main $argv} message]} {
-        puts stderr "symbol: $message"
+        foreach line [split $message \n] {
+            puts stderr "symbol: $line"
+        }
         exit 1
     }
 }

@@ -37,7 +37,11 @@ runs it on signoff's rc extraction at the crossings of the ranges (outside CI,
 `doc/crossings.md`), `make extraction_table` writes every point of every row on the
 schematic beside signoff's figure on the extraction into `build/extraction/table.md`
 (after `make signoff`), and `make cace_points` rewrites the fixture of CACE's figures that
-the runner's test compares with. CI runs
+the runner's test compares with. `make model` compiles the Verilog-A model
+`models/txdriver.va` with OpenVAF into `build/models/` and compares it with the extracted
+driver, `make model_fit` refits it from the extraction (outside CI, after
+`make crossings`), and `make symbol` rewrites `xschem/txdriver.sym` from the schematic's
+ports. CI runs
 `.ci/run`, which installs the Debian packages it uses, runs `make test` with an empty
 HOME, and prints each stage's time and the pending list.
 
@@ -53,6 +57,7 @@ tcl, tcllib, patch, KLayout, Python's venv and tkinter) and checks that the othe
 | Magic | drawing the layouts and writing mag, GDS and LEF |
 | xschem | the driver's schematic, netlisted in batch with the kit's xschemrc |
 | Netgen, KLayout, ngspice | called by `signoff` for LVS, DRC and simulation |
+| OpenVAF | compiling the driver's Verilog-A model |
 | tclsh 8.6, GNU make | the generators, the netlister, the sizing study and the tests |
 | Python 3 with KLayout's `klayout` module | the pin check (`prims/pin_check.py`), its tests and the layout picture |
 | patch | the tests' broken copies of our own checks |
@@ -78,7 +83,8 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `params/` | a parameter file per primitive: defaults, ranges, pin layers and named variants |
 | `prims/` | the Magic Tcl generators, the shared rules and drawing procedures, the netlister and the finger, pin and ring checks |
 | `driver/` | the driver's instance parameters, its layout assembly in Magic Tcl, the plate check, the loss breakdown and the picture script |
-| `xschem/` | the driver's schematic, its batch netlisting and the generated symbol with its generator |
+| `xschem/` | the driver's schematic, its batch netlisting, the generated symbol with its generator and check, and a testbench that places the symbol |
+| `models/` | the driver's Verilog-A model, generated with its fitted figures by the scripts beside it |
 | `benches/` | the ngspice decks that `signoff` runs, each with its measurement in `benches/control/` |
 | `cace/` | the CACE datasheet, its xschem testbenches (which include the same measurement files), the check against the locked limits and the report of both columns |
 | `sizing/` | the sizing study: candidate circuits, corner headers, the picker and the pick |

@@ -607,3 +607,49 @@ also fails under this fault (6.03 dB at `ss_rc_high`, 1.62 V, -40 C), but no ent
 asks for it. The results are from the sign-off runs at commits `ab33101` and `4232bbd`
 (the Monte Carlo entry), and the weak switch's schematic
 and gain figures from `signoff sim` on a copy of the project with the patch applied.
+
+## Views
+
+Besides its layout, netlists, extraction and LEF, the driver has a behavioural model
+and an xschem symbol.
+
+The Verilog-A model `models/txdriver.va` sees the driver from its pins at one point, tt,
+27 C and 1.8 V. Its input is a resistor in series with a capacitor, and its output a
+conductance beside a capacitor, both fitted to the extracted impedances at 1.4 GHz. A
+transconductance behind a first-order lag gives the gain and its phase into the 0.25 pF
+load, and a tanh limits the swing, with A = 1.070 V and g = 3.674 fitted by least squares
+to the tran bench's staircase up to its 1 dB step. After `en` rises, a delay and a time
+constant (18.9 ns and 15.0 ns) bring the gain up, and the supply current and the output
+level move between their enabled and disabled values. `models/figures.tcl` runs the
+benches and a small characterization deck (`models/characterize.sp`) on the extraction
+and writes `models/txdriver_fit.txt`, and `models/fit.tcl` writes the model from it.
+`make model` compiles it with OpenVAF, and `tests/model.tcl` runs the same benches on it
+and compares.
+
+| figure | model | extraction | tolerance |
+|---|---|---|---|
+| `ac.gain_db` | 11.33 dB | 11.33 dB | 0.5 dB |
+| `tran.swing_vpp` | 1.374 V | 1.356 V | 10 % |
+| `enable.settle_ns` | 52.85 ns | 52.14 ns | 20 % |
+| `op.idd_ma` | 0.8623 mA | 0.8623 mA | 5 % |
+| `leak.idd_off_ua` | 0.1700 nA | 0.1700 nA | 5 % |
+
+The extracted figures come from `tclsh models/figures.tcl` on the rc extraction that
+`make crossings` took at ef76917, and the model's from `tclsh tests/model.tcl`. The
+phase (110.5 degrees), the impedances and the enabled output level (0.840 V) also match.
+The model holds one point only: it has no corners, no temperature and no supply
+dependence beyond its currents and levels, so it serves system simulation at nominal
+conditions, not sign-off.
+
+`xschem/txdriver.sym` is written by `xschem/symbol.tcl` from the schematic's ports, in
+their order, and `tclsh xschem/symbol.tcl check xschem/txdriver.sch xschem/txdriver.sym`
+fails on a missing, extra, renamed or reordered pin (`tests/views.tcl`). The testbench
+`xschem/txdriver_tb.sch` places the symbol in the ac bench's circuit. `tests/views.tcl`
+netlists it in batch and simulates it with the transistor netlist, the extraction and
+the model, which give 12.78, 11.33 and 11.33 dB at tt.
+
+The pin check (`prims/pin_check.py`) also reads the driver's LEF against
+`driver/txdriver.params`: every declared pin must be there and no other, with its
+declared layer among its port's layers (`tests/checks.tcl`). Magic writes each pin's
+whole net into its port and marks vdd and vss as signal pins, so a stricter check waits
+on wider pin labels (`own:lef_pins` in `signoff/pending`).
