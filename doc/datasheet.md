@@ -82,12 +82,19 @@ current from 0.8623 to 0.8764 mA, and its supply wiring costs a further 2.8 %. s
 netlist is the more complete of the two, and its figure is the signed-off one.
 
 The swing at ss, -40 C differs by 12 % (0.866 V against 0.987 V), although the row holds
-in both. CACE's netlist carries more capacitance on the signal nets: summed over every
-capacitor that touches the net, 62 fF on `out` against 33 fF, and 190 fF on `in`
-against 105 fF. Adding the difference to signoff's netlist as 29 fF from `out` and 85 fF
-from `in` to ground lowers its swing from 0.987 to 0.922 V, so the extra capacitance
-explains about half of the difference. The rest is not traced yet. The same capacitance
-lowers CACE's bandwidth and gain.
+in both. The two netlists agree on every coupling capacitance between the driver's nets
+to the tenth of a femtofarad, but not on the capacitance to the substrate (vss) of the
+three nets that run to the pins: 105 fF against 20 fF on `in`, 33 fF against 5 fF on
+`out` and 18 fF against 11 fF on `en` (CACE's netlist first). A hand estimate for `in`,
+whose geometry is mostly the met3 bottom plates of the two 22 um MIM capacitors, gives
+968 um2 at 12.4 aF/um2 and 176 um of edge at 41 aF/um from the kit's Magic technology
+file, about 19 fF, which is signoff's figure. So the extraction that CACE runs, Magic's
+flat extraction, appears to count several times the substrate capacitance of these
+nets, most likely around the MIM capacitors. Adding the difference to signoff's netlist
+as 29 fF from `out` and 85 fF from `in` to ground lowers its swing from 0.987 to 0.922 V,
+so the extra capacitance explains about half of the swing difference, and the rest is not
+traced. The same capacitance lowers CACE's gain and bandwidth. signoff's figures are the
+signed-off ones; CACE's post-layout column is the more pessimistic.
 
 ## Agreement with signoff on the schematic
 
