@@ -79,6 +79,7 @@ sign-off stages. Earlier runs, all green:
 | `d2a89f1` | the CACE datasheet | 3 s | 8 s | 20 s | 1121 s | 1152 s | 583 | 549 s | 201 s |
 | `123d04f` | the runner and the crossings | 3 s | 10 s | 23 s | 1095 s | 1131 s | 597 | 510 s | 182 s |
 | `da84c06` | the model and the views | 4 s | 10 s | 22 s | 1196 s | 1232 s | 639 | 560 s | 243 s |
+| `7694261` | text only since `da84c06` | 3 s | 13 s | 28 s | 1166 s | 1210 s | 639 | 531 s | 169 s |
 
 The runs at `d2a89f1` and `123d04f` shared the machine with simulations on its other six
 cores, which is within the spread above. A run at `2210be3` (921 s) shared its two cores
