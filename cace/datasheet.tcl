@@ -11,7 +11,7 @@ namespace eval datasheet {
     variable row_keys {name figure min max unit about reason stretch corners at samples statistic}
 }
 source [file join $datasheet::root sizing corners.tcl]
-source [file join $datasheet::root cace limits.tcl]
+source [file join $datasheet::root sizing limits.tcl]
 
 proc datasheet::fail {message} {
     return -code error -errorcode DATASHEET $message

@@ -110,9 +110,9 @@ review and adds its findings here as new rows.
      - A test compares every datasheet row with the locked limits.
      - Covered by ``tests/datasheet.tcl``, run by ``make test``. The check
        ``cace/datasheet.tcl`` reads ``cace/txdriver.yaml`` with tcllib's ``yaml``
-       and the limits with ``cace/limits.tcl``, and compares every row's name,
-       figure, bound, unit, corners, temperatures, supplies, samples and
-       statistic. Edited copies fail on a bound moved by one double up or down
+       and the limits with ``sizing/limits.tcl``, the reader that
+       ``sizing/corners.tcl`` also uses, and compares every row's name, figure,
+       bound, unit, corners, temperatures, supplies, samples and statistic. Edited copies fail on a bound moved by one double up or down
        (gain and off current), a corner left out of gain or added to the supply
        current, a temperature left out or added, a supply left out, a unit
        changed, a row missing or added on either side, 39 samples for 40, the

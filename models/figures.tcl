@@ -19,28 +19,16 @@ if {![file isfile $netlist]} {
     exit 1
 }
 
-# The deck's text with each FROM replaced by its TO
-proc edited {text edits} {
-    foreach {from to} $edits {
-        if {[string first $from $text] < 0} {
-            error "the deck holds no '$from'"
-        }
-        set text [string map [list $from $to] $text]
-    }
-    return $text
-}
-
 # A bench deck with the kit at the point and the netlist's cells, as the
 # tests' bench_at writes it
 proc job {name deck {edits {}}} {
     global corner temp vdd netlist folder
-    set text [edited [pool::deck $deck] $edits]
+    set text [pool::edited [pool::deck $deck] $edits]
     set end [string last "\n.end" $text]
     if {$end < 0} {
         error "$deck has no .end line"
     }
-    set header [corners::header $corner $temp $vdd]
-    set header [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+    set header [corners::kit_header $corner $temp $vdd]
     set text "[string range $text 0 $end]$header.include [file normalize $netlist]\n.end\n"
     return [list $name [file join $folder $name] $text]
 }

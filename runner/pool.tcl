@@ -183,6 +183,17 @@ proc pool::read_file {path} {
     return $text
 }
 
+# A deck's text with each FROM replaced by its TO; every FROM must be found
+proc pool::edited {text edits} {
+    foreach {from to} $edits {
+        if {[string first $from $text] < 0} {
+            error "the deck holds no '$from'"
+        }
+        set text [string map [list $from $to] $text]
+    }
+    return $text
+}
+
 # A deck's text with each .include of a file under benches/ replaced by that
 # file's text, as signoff inlines it. A run folder elsewhere cannot resolve
 # such a root-relative path, so every path that runs a bench deck of its own

@@ -1,5 +1,9 @@
 # Simulation corners from a signoff limits file, and the kit's model header for each
 
+if {[info commands ::limits::read] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] limits.tcl]
+}
+
 namespace eval corners {
     variable processes {tt ss ff sf fs}
     variable keys {name process vdd temp res cap}
@@ -10,21 +14,6 @@ proc corners::fail {file line message} {
         return -code error -errorcode CORNERS "$file: $message"
     }
     return -code error -errorcode CORNERS "$file:$line: $message"
-}
-
-# A TOML string or number, as {kind text}; a comment may follow it
-proc corners::value {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"\s*(?:#.*)?$} $text -> body]} {
-        return [list string [subst -nocommands -novariables $body]]
-    }
-    if {[regexp {^'([^']*)'\s*(?:#.*)?$} $text -> body]} {
-        return [list string $body]
-    }
-    if {[regexp {^([-+]?\d[\d_]*(?:\.\d[\d_]*)?(?:[eE][-+]?\d+)?)\s*(?:#.*)?$} $text -> digits]} {
-        return [list number [string trimleft [string map {_ {}} $digits] +]]
-    }
-    return {}
 }
 
 # Check one [[corner]] table and give it its defaults
@@ -56,66 +45,33 @@ proc corners::finish {file corner} {
 proc corners::read {file} {
     variable keys
     variable processes
-    if {![file isfile $file]} {
-        fail $file "" "limits file not found"
+    if {[catch {limits::read $file} tables]} {
+        return -code error -errorcode CORNERS $tables
     }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
-
-    # Tables
     set found {}
-    set corner {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set trimmed [string trim $line]
-        if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]\s*(?:#.*)?$} $trimmed -> table]
-                || [regexp {^\[\s*([\w.-]+)\s*\]\s*(?:#.*)?$} $trimmed -> table]} {
-            if {$corner ne ""} {
-                lappend found [finish $file $corner]
-            }
-            set corner {}
-            if {[string match corner.* $table]} {
-                fail $file $row "corner subtables are not handled: $trimmed"
-            }
-            if {$table eq "corner" && [string match {\[\[*} $trimmed]} {
-                set corner [dict create line $row]
-            }
+    foreach table $tables {
+        if {[dict get $table table] ne "corner"} {
             continue
         }
-        if {$corner eq "" || $trimmed eq "" || [string index $trimmed 0] eq "#"} {
-            continue
+        set corner [dict create line [dict get $table line]]
+        dict for {key value} [dict get $table keys] {
+            set row [dict get $table lines $key]
+            if {$key ni $keys} {
+                fail $file $row "a corner takes only $keys, not $key"
+            }
+            lassign $value kind value
+            set wanted [expr {$key in {vdd temp} ? "number" : "string"}]
+            if {$kind ne $wanted} {
+                fail $file $row "$key must be a $wanted, not [limits::plain [list $kind $value]]"
+            }
+            if {$key eq "process" && $value ni $processes} {
+                fail $file $row "process $value is not one of $processes"
+            }
+            if {$key in {res cap} && $value ni {high low}} {
+                fail $file $row "$key $value is not high or low"
+            }
+            dict set corner $key $value
         }
-
-        # Keys of one corner
-        if {![regexp {^([A-Za-z_][\w-]*)\s*=\s*(.*)$} $trimmed -> key given]} {
-            fail $file $row "not a key = value line: $trimmed"
-        }
-        if {$key ni $keys} {
-            fail $file $row "a corner takes only $keys, not $key"
-        }
-        if {[dict exists $corner $key]} {
-            fail $file $row "$key given twice"
-        }
-        set value [value $given]
-        if {$value eq ""} {
-            fail $file $row "$key is not a string or a number: $given"
-        }
-        lassign $value kind value
-        set wanted [expr {$key in {vdd temp} ? "number" : "string"}]
-        if {$kind ne $wanted} {
-            fail $file $row "$key must be a $wanted, not $given"
-        }
-        if {$key eq "process" && $value ni $processes} {
-            fail $file $row "process $value is not one of $processes"
-        }
-        if {$key in {res cap} && $value ni {high low}} {
-            fail $file $row "$key $value is not high or low"
-        }
-        dict set corner $key $value
-    }
-    if {$corner ne ""} {
         lappend found [finish $file $corner]
     }
 
@@ -191,4 +147,14 @@ proc corners::header {corner temp vdd} {
     }
     lappend lines ".option seed=1" ".temp $temp" ".param vdd=$vdd"
     return [join $lines \n]\n
+}
+
+# The header under the options that signoff writes for the driver's
+# configuration ([spice] options = "klu")
+proc corners::kit_header {corner temp vdd} {
+    set header [header $corner $temp $vdd]
+    if {[string first ".option seed=1\n" $header] < 0} {
+        error "the header sets no seed option"
+    }
+    return [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
 }

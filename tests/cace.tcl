@@ -1,6 +1,7 @@
 # Tests of the CACE testbenches, and of CI's one CACE run (make cace_ci)
 
 source [file join [file dirname [info script]] harness.tcl]
+source runner/run.tcl
 package require yaml
 
 set folder build/tests/cace
@@ -12,29 +13,20 @@ proc write_text {path text} {
     pool::write $path $text
 }
 
-# xschem's netlist of a testbench, with the driver's symbol made a primitive
-# as CACE makes it
+# xschem's netlist of a testbench, filled in and netlisted as the runner does
+# it, with the driver's symbol made a primitive as CACE makes it
 proc testbench_netlist {template} {
     set name [file rootname [file tail $template]]
     set work [file normalize [file join $::folder netlist $name]]
     file delete -force $work
-    file mkdir $work
-    file copy $template [file join $work $name.sch]
-    write_text [file join $work txdriver.sym] \
-        [string map {type=subcircuit type=primitive} [pool::read_file xschem/txdriver.sym]]
     if {![info exists ::env(HOME)] || $::env(HOME) eq ""} {
         set ::env(HOME) [file normalize [file join $::folder home]]
     }
     file mkdir [file join $::env(HOME) .xschem]
-    set rc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech xschem xschemrc]
-    lassign [command env --chdir=$work xschem -n -s -r -x -q --rcfile $rc \
-        --tcl {set bespice_listen_port {}} -o $work -N $name.spice $name.sch] code output
-    expect {$code == 0} "xschem failed on $template: $output"
-    set netlist [file join $work $name.spice]
-    expect {[file isfile $netlist]} "xschem wrote no netlist of $template: $output"
-    set text [pool::read_file $netlist]
-    expect {[string first "IS MISSING" $text] < 0} "a symbol of $template is missing: $text"
-    return $text
+    set values [dict create corner tt temperature 27 vdd 1.8 iterations 1 \
+        root $pool::root simpath $work filename $name N 0 \
+        DUT_path [file normalize build/driver/txdriver.spice]]
+    return [runner::netlist $work $name [runner::fill [pool::read_file $template] $values $template]]
 }
 
 # The circuit's element lines, continuations joined, names in lower case and

@@ -74,7 +74,7 @@ proc refused {file variant words {settings {}}} {
 
 # Run a bench deck with the stand-in or cells, parameters and extra control
 # lines given, in a folder of the calling script's own
-proc bench_on {deck stand_in parameters {control {}}} {
+proc bench_on {deck stand_in parameters {control {}} {init {}}} {
     set text [pool::deck $deck]
     set end [string last "\n.end" $text]
     expect {$end >= 0} "$deck has no .end line"
@@ -86,7 +86,7 @@ proc bench_on {deck stand_in parameters {control {}}} {
     puts $channel "[string range $text 0 $end]$parameters\n$stand_in\n$control\n.end"
     close $channel
 
-    pool::spiceinit $folder
+    pool::spiceinit $folder $init
     set settings SPICE_USERINIT_DIR=[file normalize $folder]
     set status [catch {exec env $settings ngspice -b $path 2>@1} output]
     expect {!$status} "ngspice failed on $path: $output"
@@ -96,21 +96,15 @@ proc bench_on {deck stand_in parameters {control {}}} {
 
 # The deck's text with each FROM replaced by its TO; every FROM must be found
 proc edited {text edits} {
-    foreach {from to} $edits {
-        expect {[string first $from $text] >= 0} "the deck holds no '$from'"
-        set text [string map [list $from $to] $text]
-    }
-    return $text
+    return [pool::edited $text $edits]
 }
 
 # The kit's models at a corner, with the options that signoff writes
 proc kit_header {corner temp vdd} {
-    if {[info commands ::corners::header] eq ""} {
+    if {[info commands ::corners::kit_header] eq ""} {
         source sizing/corners.tcl
     }
-    set header [corners::header $corner $temp $vdd]
-    expect {[string first ".option seed=1\n" $header] >= 0} "the header sets no seed option"
-    return [string map [list ".option seed=1\n" ".option seed=1 klu\n"] $header]
+    return [corners::kit_header $corner $temp $vdd]
 }
 
 # Run a bench deck on a netlist of the driver (the schematic's by default) at

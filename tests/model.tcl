@@ -38,24 +38,9 @@ proc model_bench {deck osdi {edits {}}} {
         ".temp 27" \
         ".param vdd=1.8" \
         ".include [file normalize models/txdriver_model.spice]"] \n]
-    set text [edited [pool::deck $deck] $edits]
-    set end [string last "\n.end" $text]
-    expect {$end >= 0} "$deck has no .end line"
-    set bench [file rootname [file tail $deck]]
-    set run [file join $::folder $bench]
-    file delete -force $run
-    file mkdir $run
-    set path [file join $run deck.sp]
-    set channel [open $path w]
-    puts $channel "[string range $text 0 $end]$header\n.end"
-    close $channel
-
-    pool::spiceinit $run [list "osdi [file normalize $osdi]"]
-    set settings SPICE_USERINIT_DIR=[file normalize $run]
-    set status [catch {exec env $settings ngspice -b $path 2>@1} output]
-    expect {!$status} "ngspice failed on $path: $output"
-    expect {![pool::failed $output]} "ngspice reported an error on $path: $output"
-    return $output
+    set path [file join $::folder [file tail $deck]]
+    pool::write $path [edited [pool::deck $deck] $edits]
+    return [bench_on $path "" $header "" [list "osdi [file normalize $osdi]"]]
 }
 
 # Every compared figure of the model, from the five benches, as a dict

@@ -277,6 +277,7 @@ case corner_against_signoff_catches_typical_passives {
     set folder [broken_copy tests/cases/corners_typical_passives.patch]
     set child [interp create]
     try {
+        $child eval [list source sizing/limits.tcl]
         $child eval [list source [file join $folder sizing corners.tcl]]
         interp alias {} typical_passives_header $child corners::header
         fails {pick_against_signoff typical_passives typical_passives_header} {idd_ma ss_rc_high "res high" "% apart"}

@@ -154,7 +154,7 @@ proc limits::plain {value} {
 }
 
 # Every table of FILE in order, each a dict of table (the header's name, or
-# {} for the keys before the first header), line and keys
+# {} for the keys before the first header), line, keys and the line of each key
 proc limits::read {file} {
     if {![file isfile $file]} {
         fail $file "" "limits file not found"
@@ -166,7 +166,7 @@ proc limits::read {file} {
     set text [::read $channel]
     close $channel
 
-    set tables [list [dict create table {} line 0 keys {}]]
+    set tables [list [dict create table {} line 0 keys {} lines {}]]
     set headers {}
     set row 0
     foreach line [split $text \n] {
@@ -179,7 +179,7 @@ proc limits::read {file} {
         # Headers
         if {[string index $trimmed 0] eq "\["} {
             if {[regexp {^\[\[[ \t]*([A-Za-z0-9_-]+)[ \t]*\]\][ \t]*(?:#.*)?$} $trimmed -> name]} {
-                lappend tables [dict create table $name line $row keys {}]
+                lappend tables [dict create table $name line $row keys {} lines {}]
                 continue
             }
             if {[regexp {^\[[ \t]*([A-Za-z0-9_-]+)[ \t]*\][ \t]*(?:#.*)?$} $trimmed -> name]} {
@@ -187,7 +187,7 @@ proc limits::read {file} {
                     fail $file $row "table \[$name\] given twice"
                 }
                 lappend headers $name
-                lappend tables [dict create table $name line $row keys {}]
+                lappend tables [dict create table $name line $row keys {} lines {}]
                 continue
             }
             fail $file $row "not a table header that these files use: $trimmed"
@@ -208,6 +208,7 @@ proc limits::read {file} {
             fail $file $row "$key: $value"
         }
         dict set table keys $key $value
+        dict set table lines $key $row
         lset tables end $table
     }
     return $tables
