@@ -87,7 +87,7 @@ listed in `signoff/pending`, the one list of what is not met or not built yet.
 | `models/` | the driver's Verilog-A model, generated with its fitted figures by the scripts beside it |
 | `benches/` | the ngspice decks that `signoff` runs, each with its measurement in `benches/control/` |
 | `cace/` | the CACE datasheet, its xschem testbenches (which include the same measurement files), the check against the locked limits and the report of both columns |
-| `sizing/` | the sizing study: candidate circuits, corner headers, the picker and the pick |
+| `sizing/` | the sizing study: candidate circuits, the reader of the limits files, corner headers, the picker and the pick |
 | `runner/` | the pool of parallel ngspice runs that every tool of ours shares, and the runner of the datasheet |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | the project's test scripts, which share `harness.tcl`, their inputs and deliberate test bugs in `tests/cases/`, and the planted faults in `tests/faults/` |
