@@ -67,8 +67,9 @@ start-up runs, which stop at a low final gain and take about 26 s each, the
 the `spec:gain` entries' 63 ac points each, with a rebuild of the driver per entry. The
 whole CI run uses about 21 of its 60 minutes and of the 40 that we aim for.
 
-Runs on this machine differ by about a third from one to the next, mostly in the two
-sign-off stages. Earlier runs, all green:
+Runs on this machine differ by a third or more from one to the next, mostly in the two
+sign-off stages: the same tests took 1166 s at `7694261` and 784 s at `0738183`, both on
+an otherwise idle machine. Earlier runs, all green:
 
 | commit | what it added | install | prims | cace | test | total | own tests | spec | faults |
 |---|---|---|---|---|---|---|---|---|---|
@@ -80,6 +81,7 @@ sign-off stages. Earlier runs, all green:
 | `123d04f` | the runner and the crossings | 3 s | 10 s | 23 s | 1095 s | 1131 s | 597 | 510 s | 182 s |
 | `da84c06` | the model and the views | 4 s | 10 s | 22 s | 1196 s | 1232 s | 639 | 560 s | 243 s |
 | `7694261` | text only since `da84c06` | 3 s | 13 s | 28 s | 1166 s | 1210 s | 639 | 531 s | 169 s |
+| `0738183` | one limits reader, deck editor and kit header | 2 s | 7 s | 17 s | 784 s | 810 s | 639 | 344 s | 130 s |
 
 The runs at `d2a89f1` and `123d04f` shared the machine with simulations on its other six
 cores, which is within the spread above. A run at `2210be3` (921 s) shared its two cores
